@@ -1,0 +1,135 @@
+Phase generator check
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../netlist/phase_gen.sp
+.param vdd=1.8
+.param period=30.5176u
+.param start=10u
+.param edge=3n
+
+* Use gear with tight truncation and charge tolerances, because with the defaults the steps run
+* past the edges of these femtofarad nodes and can settle a latch in its other state.
+.options method=gear trtol=1 chgtol=1e-16
+
+* supplies
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+
+* clock, RUN and DONE enable
+Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+Rclk clk_source clk 1k
+Vrun run_source 0 pwl(0 0 {start+20n} 0 {start+20n+edge} {vdd} {start+5.25*period} {vdd} {start+5.25*period+edge} 0)
+Rrun run_source run 1k
+Vallow allow_source 0 pwl(0 {vdd} {start+3.25*period} {vdd} {start+3.25*period+edge} 0 {start+4.25*period} 0 {start+4.25*period+edge} {vdd})
+Rallow allow_source allow 1k
+
+Xdut clk run done ph1 ph2 phc tick vdd 0 phase_gen
+
+* DONE stand-in, about 60 ns after PHC and still high for 60 ns after PHC falls
+Xdone1 phc 0 0 vload vload done_delay sky130_fd_sc_hd__buf_1
+Rdone done_delay done_slow 100k
+Cdone done_slow 0 1p
+Xdone2 done_slow allow 0 0 vload vload done sky130_fd_sc_hd__and2_1
+
+* switch driver loads
+Cph1 ph1 0 30f
+Xph1load1 ph1 0 0 vload vload ph1_load1 sky130_fd_sc_hd__inv_1
+Xph1load2 ph1 0 0 vload vload ph1_load2 sky130_fd_sc_hd__inv_1
+Xph1load3 ph1 0 0 vload vload ph1_load3 sky130_fd_sc_hd__inv_1
+Cph2 ph2 0 30f
+Xph2load1 ph2 0 0 vload vload ph2_load1 sky130_fd_sc_hd__inv_1
+Xph2load2 ph2 0 0 vload vload ph2_load2 sky130_fd_sc_hd__inv_1
+Xph2load3 ph2 0 0 vload vload ph2_load3 sky130_fd_sc_hd__inv_1
+
+* comparator load
+Cphc phc 0 20f
+
+* controller flops on TICK
+Xflop1 tick vload vload 0 0 vload vload flop_q1 sky130_fd_sc_hd__dfrtp_1
+Xflop2 tick flop_q1 vload 0 0 vload vload flop_q2 sky130_fd_sc_hd__dfrtp_1
+Xflop3 tick flop_q2 vload 0 0 vload vload flop_q3 sky130_fd_sc_hd__dfrtp_1
+Xflop4 tick flop_q3 vload 0 0 vload vload flop_q4 sky130_fd_sc_hd__dfrtp_1
+
+.control
+set num_threads=1
+save vdd clk run done ph1 ph2 phc tick i(Vdd) xdut.clock_n
+tran 50n 255u
+let period = 30.5176u
+let start = 10u
+let supply = v(vdd)[0]
+let low = 0.1*supply
+let high = 0.9*supply
+let mid = 0.5*supply
+
+* non-overlap in the third conversion
+let t0 = start + 2*period
+meas tran ph1_fall when v(ph1)=$&low fall=1 td=$&t0
+meas tran ph1_start when v(ph1)=$&high fall=1 td=$&t0
+meas tran phc_fall when v(phc)=$&low fall=1 td=$&t0
+meas tran ph2_rise when v(ph2)=$&low rise=1 td=$&t0
+let t1 = t0 + period/2
+meas tran phc_rise when v(phc)=$&mid rise=1 td=$&t1
+meas tran done_rise when v(done)=$&mid rise=1 td=$&t1
+meas tran ph2_fall when v(ph2)=$&low fall=1 td=$&t1
+meas tran ph1_rise when v(ph1)=$&low rise=1 td=$&t1
+let t_nov12_ns = (ph2_rise - ph1_fall)*1e9
+let t_nov21_ns = (ph1_rise - ph2_fall)*1e9
+let t_phc_ph1_ns = (ph1_start - phc_fall)*1e9
+let t_done_ns = (done_rise - phc_rise)*1e9
+print t_nov12_ns t_nov21_ns t_phc_ph1_ns t_done_ns
+
+* energy of the third conversion
+let t2 = t0 - 100n
+let t3 = t2 + period
+meas tran charge integ i(Vdd) from=$&t2 to=$&t3
+let e_conv_pj = -charge*supply*1e12
+print e_conv_pj
+
+* no sample and no TICK without DONE
+let t4 = start + 3.5*period
+let t5 = start + 4*period + 200n
+meas tran tick_max_nodone max v(tick) from=$&t4 to=$&t5
+meas tran ph2_min_nodone min v(ph2) from=$&t4 to=$&t5
+let tick_max_nodone_v = tick_max_nodone
+let ph2_min_nodone_v = ph2_min_nodone
+print tick_max_nodone_v ph2_min_nodone_v
+
+* PH1 glitch after the clock edge while DONE is still high
+let t6 = ph1_fall + 1n
+let t7 = start + 2.5*period
+meas tran ph1_glitch_max max v(ph1) from=$&t6 to=$&t7
+let ph1_glitch_max_v = ph1_glitch_max
+print ph1_glitch_max_v
+
+* RUN falling in the transfer phase
+let t8 = start + 5.25*period
+let t9 = start + 6*period
+meas tran ph2_fall_off when v(ph2)=$&low fall=1 td=$&t8
+meas tran ph1_rise_off when v(ph1)=$&low rise=1 td=$&t8
+meas tran phc_max_off max v(phc) from=$&t8 to=$&t9
+let t_nov_runoff_ns = (ph1_rise_off - ph2_fall_off)*1e9
+let phc_max_off_v = phc_max_off
+print t_nov_runoff_ns phc_max_off_v
+
+* power-down current with the clock running
+let t10 = start + 8*period
+meas tran idd_pd avg i(Vdd) from=$&t9 to=$&t10
+meas tran clock_n_min_pd min v(xdut.clock_n) from=$&t9 to=$&t10
+let idd_pd_na = -idd_pd*1e9
+let clock_n_droop_pd_v = supply - clock_n_min_pd
+print idd_pd_na clock_n_droop_pd_v
+
+* overlap of PH1 and PH2 over the whole run
+let lower = (v(ph1) lt v(ph2))*v(ph1) + (v(ph1) ge v(ph2))*v(ph2)
+let overlap_max_v = vecmax(lower)
+print overlap_max_v
+
+* count TICK rising edges, five expected
+let n = length(v(tick))
+let above = v(tick) gt mid
+let late = above[1,n-1]
+let early = above[0,n-2]
+let tick_rises = mean(late gt early)*(n-1)
+print tick_rises
+.endc
+.end

@@ -1,0 +1,35 @@
+seventh-rail power-down current with the clock running
+.include ../netlist/seventh_rail.sp
+.include sources.sp
+
+.param vdd=1.8
+
+* Tighten the truncation error, because at the default the kit flops of the controller can
+* toggle on a falling clock edge (seen at ff_hot) or miss a rising one.
+.option trtol=1
+.csparam period={period}
+
+* supply, ramped while EN is low
+Vdd VDD 0 pwl(0 0 10u {vdd})
+
+* EN held low, rail above the threshold
+Ven enable_source 0 0
+Ren enable_source EN 1k
+Vvin vin_source 0 1.2
+Rvin vin_source VIN 10k
+
+xdut VIN VREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PG VDD 0 seventh_rail
+xload PG 0 0 VDD VDD pg_buffered sky130_fd_sc_hd__inv_1
+
+.control
+save i(vdd) v(pg)
+tran 1u 366.3u
+
+* average over eight whole cycles after the start-up transient
+let start = 4*period
+let stop = 12*period
+meas tran idd avg i(vdd) from=$&start to=$&stop
+meas tran pg_max max v(pg) from=$&start to=$&stop
+let idd_pd_na = -idd*1e9
+print idd_pd_na pg_max
+.endc

@@ -1,0 +1,72 @@
+seventh-rail trip points by bisection, one conversion a trial
+.include ../netlist/seventh_rail_analog.sp
+.include sources.sp
+
+.param vdd=1.8 hys=0 rail=1.1
+.param clock_delay=2u
+.csparam vdd={vdd}
+.csparam vref={vref}
+
+* supply
+Vdd VDD 0 {vdd}
+
+* RUN and HYS as the controller would drive them
+Vrun run_source 0 pwl(0 0 1u 0 {1u+edge} {vdd})
+Rrun run_source RUN 1k
+Vhys hys_source 0 {vdd*hys}
+Rhys hys_source HYS 1k
+
+* rail
+Vvin vin_source 0 {rail}
+Rvin vin_source VIN 10k
+
+xdut VIN VREF CLK RUN HYS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DEC TICK VDD 0 seventh_rail_analog
+
+* next stage: the controller's flops
+xdec_load TICK DEC VDD 0 0 VDD VDD dec_q sky130_fd_sc_hd__dfrtp_1
+
+.control
+save v(dec)
+
+* bisect each threshold, rising (HYS low) at codes 0, 32 and 63, release (HYS high) at 0 and 32
+let span = 0.032
+let read_at = 20u
+foreach code 0 32 63
+  foreach hys 0 1
+    let c = $code
+    let h = $hys
+    if h = 0 | c < 63
+      alterparam code = $code
+      alterparam hys = $hys
+      reset
+      let ideal = vref*(84 - 2*h + c)/63
+      let low = ideal - span
+      let high = ideal + span
+      let step = 0
+      while step < 7
+        let middle = (low + high)/2
+        alter vvin dc = $&middle
+        tran 1u 20.5u
+        meas tran dec find v(dec) at=$&read_at
+        if dec > vdd/2
+          let high = middle
+        else
+          let low = middle
+        end
+        destroy all
+        let step = step + 1
+      end
+      let trip = (low + high)/2
+      echo "trip: code $code, HYS $hys, $&trip V against $&ideal V"
+      if h = 0
+        let rising = trip
+        let trip_error_mv = abs(trip - ideal)*1000
+        print trip_error_mv
+      else
+        let hysteresis_mv = (rising - trip)*1000
+        print hysteresis_mv
+      end
+    end
+  end
+end
+.endc

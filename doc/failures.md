@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while designing the macro, with its cause and its fix. Figures are from the schematic netlists unless an entry says otherwise.
+
+## Core
+
+**Rail gate too resistive at ss_cold.** A standard-threshold transmission gate reached about 3 Mohm near a 0.8 V rail at ss, 1.62 V, -40 C. The rail gate now uses nfet_01v8_lvt and pfet_01v8_lvt devices, 34 kohm at worst.
+
+**Power-down leakage of the switch logic.** Minimum-length pfet_01v8 devices leaked 3.7 nA each at ff_hot, 33 nA for the core. Every logic pfet of the core is now pfet_01v8_hvt, which gives 0.4 to 0.5 nA.
+
+**Reset and rail settling at ss_cold.** With 0.42 um switches the top-plate reset took 0.62 us and the rail bank 0.53 us. Both switches are now 0.84 um wide and settle to 0.1 mV within 0.25 us.
+
+**Trip points 15 mV low on the analog top.** The first trip bench of the whole analog top read the rising thresholds 14 to 16 mV low at tt, while the core alone was within 0.1 mV. The preamp kicks TOP and REFP alike when the strobe starts, but TOP reached its bank bottom plates through minimum switches, so for the first nanoseconds TOP was softer than REFP, whose plates sit on VSS. The bank switches now scale at 0.1 um a unit (8.2 um for the offset bank, 6.3 um for the rail bank to VSS), and the same bench reads 1.75 to 2.25 mV at tt.
+
+**Bench fault in the core check.** The first core bench saved no v(VDD), so the code sources read a zero supply and every code bit was driven low, which showed as a 305 mV trip error. The bench saves the supply now.
+
+**Crowbar current in the power-down bench.** The first power-down bench started from a DC operating point at the full supply, which put the comparator's SR latch at its metastable point (both sides at 0.77 V) and read 10.6 uA at tt. Nothing in power-down disturbs that latch, so the transient kept it there. The bench now ramps VDD from 0 V with EN low, as the macro is powered in use, and reads 1.4 nA.
+
+## Comparator
+
+**Latch held metastable by the integrator.** In the comparator benches, with time steps of 2 to 50 ns through the strobe, the gear method damped the latch's regeneration and left LA and LB at 0.75 V, and the trapezoidal rule rang instead. The comparator benches force steps of 0.2 ns or less through each strobe with a 1 mV pulse train on a separate 1 Mohm resistor. In the analog top the CLK and phase edges keep the steps short enough, and the latch resolved within 10 ns in every trial that was inspected.
+
+**Decision energy 0.64 pJ.** The first latch had a 4/1 um input pair and 2 um cross-coupled pfets. With a 2/1 um pair, 1/0.3 um cross-coupled devices and a 2 um tail the comparator takes 0.50 pJ a decision at tt.
+
+**Idle current of 0.9 to 1.4 nA.** pfet_01v8 at l = 0.15 um leaks heavily when off. Every pfet of the comparator that is off at rest now has l = 0.25 um or more.
+
+**DONE before DEC.** DONE was first a NAND of the two buffered latch sides, and rose 0.24 ns before DEC settled at ss_cold. DONE now waits until DEC agrees with the winning side.
+
+**Noise estimate five times kT/C.** The noise bench first drove the plate capacitors through the bench's source resistance, whose wideband noise reached TOP through the wire load. The bottom plates are driven directly in the noise bench.
+
+## Phase generator
+
+**Latches flipped by the solver.** With ngspice's default charge tolerance the phase latch flipped with no cause and PH1 rose 12 ns before DONE. A 5 ns largest step did not help. The phase generator benches run with method=gear, trtol=1 and chgtol=1e-16, checked against a run with a 0.25 ns largest step.
+
+**Model error on a long hvt device.** A single pfet_01v8_hvt of l = 8 um hits a negative parameter in the kit's model bin at ss. The non-overlap delay uses two l = 3 um devices in series.
+
+**Power-down leakage.** Standard pfets at l = 0.15 um put the phase generator at 87 nA at ff_hot with RUN low. All its pfets are hvt now, 0.36 nA.
+
+**Non-overlap too short at ff.** One starved pull-up gave 1.45 to 1.8 ns of non-overlap at ff. Two in series give 3.0 ns at ff_hot and 2.7 ns at ff, 1.98 V, -40 C.
+
+## Controller
+
+**Vote counter stuck with a looser tolerance.** The wake bench was first run with reltol = 1e-3 to save time. At ff_hot the kit flops of the vote counter then missed TICK edges: the count stopped at 1 and PG never rose on a rail 95 mV above the threshold. With reltol = 1e-4, as in every other bench, the same deck counts three decisions and raises PG. Every bench keeps reltol = 1e-4.
+
+**Flag toggled on a falling TICK.** After the wake bench was cut to four macros, its ff_hot run raised PG at a CLK rising edge, where TICK falls, one decision early, and a single-macro copy of the same deck never raised PG at all. Both are errors of the integration, not of the logic: with the truncation tolerance tightened (trtol = 1) the same decks raise PG at the third TICK, and so does a run with chgtol = 1e-16. The benches that run the controller (function, current, power-down, wake and make sim) set trtol = 1, which costs about 1.4 times the CPU time.
+
+**Yosys does not expand $PDK_ROOT.** The synthesis script names the Liberty file through $PDK_ROOT, so the Makefile substitutes it with sed before yosys reads the script.
+
+**An open output with no direction.** The unused LO pin of conb_1 had no direction in yosys's JSON. The SPICE writer takes pin directions from the kit's cell definitions and names open outputs.
