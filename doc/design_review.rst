@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - The controller switched at the sampling instant. Twelve flops draw about 0.15 pC while PH1 opens, and a shared return of 3 ohm uses the last 4.8 mV of the trip budget.
      - minor
      - The vote counter, PG and HYS run on TICK, the rising edge of PH1, when the reference banks sit at VSS and TOP has 15 us to settle. Only the synchroniser runs on CLK.
-     - Function bench at every corner, which runs the controller in kit cells on the same supply as the core.
+     - Function bench at every corner, which runs the controller in kit cells on the same supply as the core. The threshold sweep of ``make sim`` at tt, with the controller, brackets the rising threshold of code 32 between 1.1028 and 1.1048 V, and the trip bench, without it, reads 1.1030 V (both on the schematic).
    * - C1
      - The trip, decision and DNL rows run on the schematic array, so a layout that adds 9 fF (1 Cu) between TOP and the rail bank's wiring moves the 1.4 V trip point by 22 mV without any schematic row noticing.
      - serious
