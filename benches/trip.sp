@@ -29,6 +29,7 @@ xdec_load TICK DEC VDD 0 0 VDD VDD dec_q sky130_fd_sc_hd__dfrtp_1
 save v(dec)
 
 * bisect each threshold, rising (HYS low) at codes 0, 32 and 63, release (HYS high) at 0 and 32
+* The 32 mV span is wider than the 25 mV limit, so a threshold outside it still reads as a miss.
 let span = 0.032
 let read_at = 20u
 foreach code 0 32 63
