@@ -62,3 +62,8 @@ def test_repeated_name_fails(text):
 
 def test_committed_netlist_is_current(text):
     assert generator.OUTPUT.read_text() == text
+
+
+def test_committed_unit_counts_are_current():
+    assert generator.UNITS_OUTPUT.read_text() == generator.units_text()
+    assert ".param rail_units=63" in generator.units_text()

@@ -7,10 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+from banks import HYSTERESIS_UNITS, OFFSET_UNITS, RAIL_UNITS  # noqa: E402
 
-RAIL_UNITS = 63
-OFFSET_UNITS = 82
-HYSTERESIS_UNITS = 2
 
 # A level this close to a threshold has no expected PG.
 GUARD_V = 0.005
