@@ -2,14 +2,15 @@
 
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
+PYTHON_EXE ?= python3
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 CONFIG := signoff/seventh_rail.toml
 
-.PHONY: all setup check sim signoff clean
+.PHONY: all setup check sim signoff clean layout drc lvs pex layout-png crossings
 
-all: build/controller.sp
+all: build/controller.sp build/layout/core.gds
 
 # Install the Python packages of the scripts
 setup: $(VENV)/bin/python
@@ -19,10 +20,11 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib
 
 # Synthesise the controller to kit cells
-# Yosys does not expand environment variables, so the kit path is filled in first.
+# Yosys does not expand environment variables, so the kit path is filled in first. ABC hangs
+# under a long TMPDIR, so yosys gets a short one of its own.
 build/controller.json: rtl/controller.sv synth/controller.ys
 	mkdir -p build
-	sed 's#$$PDK_ROOT#$(PDK_ROOT)#g' synth/controller.ys | TMPDIR=/tmp yosys -q -l build/controller_synth.log -s /dev/stdin
+	sed 's#$$PDK_ROOT#$(PDK_ROOT)#g' synth/controller.ys | TMPDIR=$$(TMPDIR= mktemp -d) yosys -q -l build/controller_synth.log -s /dev/stdin
 
 build/controller.sp: build/controller.json tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py build/controller.json -o $@
@@ -37,6 +39,41 @@ sim: setup all
 
 signoff: setup all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+
+# Draw the core and check it with the sign-off's own DRC, LVS and extraction
+CORE_GDS := build/layout/core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py tools/banks.py tools/gen_cap_array.py
+	$(PYTHON_EXE) layout/core.py
+
+drc: $(CORE_GDS)
+	signoff run signoff/core.toml --only drc
+
+lvs: $(CORE_GDS)
+	signoff run signoff/core.toml --only lvs
+
+pex: $(CORE_GDS)
+	signoff extract signoff/core.toml core
+
+layout-png: $(CORE_GDS)
+	klayout -zz -r layout/png.py -rd gds=$(CORE_GDS) -rd png=doc/figures/core_layout.png
+
+# Run each block's shortest bench at the crossings of doc/crossings.md
+CROSSING_BENCHES := core_transfer comparator phase_gen_check controller_check trip
+CROSSING_CORNERS := ss_cold ff_hot_low_supply ff_high_rc ss_low_rc
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: setup all
+	rm -rf build/crossings
+	$(MAKE) $(CROSSING_RUNS)
+
+build/crossings/%.log:
+	mkdir -p build/crossings
+	run=$*; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossings.toml $${run%%.*} --corner $${run#*.} \
+	    --samples 0 --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@
 
 clean:
 	rm -rf build

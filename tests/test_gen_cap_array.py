@@ -36,10 +36,34 @@ def test_banks_are_point_symmetric():
     assert sorted(plan[cell] for cell in odd) == ["bit0", "rail"]
 
 
-def test_top_and_refp_loads_are_equal(text):
-    loads = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("Cw")}
-    assert loads["TOP"] == loads["REFP"]
-    assert set(loads) == {"TOP", "REFP", "BRAIL", "BOFF", "BHYS", "B0", "B1", "B2", "B3", "B4", "B5"}
+def test_plates_alternate_by_column():
+    plan = generator.floor_plan()
+    for (row, column), bank in plan.items():
+        assert (bank == "reference") == (column % 2 == 1), (row, column, bank)
+
+
+def test_bank_centroids_meet_at_the_top_plate_centre():
+    plan = generator.floor_plan()
+    centre = ((generator.ROWS - 1) / 2, (generator.COLUMNS - 2) / 2)
+    banks = {bank for bank in plan.values() if bank != "reference"}
+    groups = [[bank] for bank in banks - {"rail", "bit0"}] + [["rail", "bit0"]]
+    for group in groups:
+        cells = [cell for cell, bank in plan.items() if bank in group]
+        assert sum(row for row, _ in cells) / len(cells) == centre[0], group
+        assert sum(column for _, column in cells) / len(cells) == centre[1], group
+
+
+def test_rows_fit_their_tracks():
+    grid = generator.unit_grid(generator.floor_plan())
+    widest = max(len(generator.row_nets(grid, row)) for row in range(generator.ROWS + 2))
+    assert widest == generator.ROW_NETS
+    assert generator.row_nets(grid, 0) == ["VSS"]
+
+
+def test_no_wire_loads(text):
+    assert not [line for line in text.splitlines() if line[:1].lower() == "c"]
+    with pytest.raises(generator.ArrayError, match="not a unit"):
+        generator.check(text.replace(".ends cap_array", "Cwtop TOP VSS 60f\n.ends cap_array"))
 
 
 def test_missing_unit_fails(text):
@@ -57,7 +81,7 @@ def test_unit_on_wrong_bank_fails(text):
 def test_repeated_name_fails(text):
     first = units(text)[0]
     with pytest.raises(generator.ArrayError, match="twice"):
-        generator.check(text + first + "\n")
+        generator.check(text.replace(".ends cap_array", first + "\n.ends cap_array"))
 
 
 def test_committed_netlist_is_current(text):

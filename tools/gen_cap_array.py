@@ -6,18 +6,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from banks import BANKS, REFERENCE_UNITS, TOP_UNITS  # noqa: E402
+from banks import BANKS, NETS, REFERENCE_UNITS, TOP_UNITS  # noqa: E402
 
 # Active grid of TOP and REFP units, and one ring of dummies around it
-ROWS = 20
-COLUMNS = 21
+# TOP units fill the even columns and REFP units the odd ones, so every column strap carries one net
+# and each TOP unit has REFP units beside it.
+ROWS = 21
+COLUMNS = 20
 RING = 1
 
-# Wire load estimates in fF: each bank bottom gets its route to the switches plus its
-# share of the met3 plate fringe, and TOP and REFP each a met4 strap over every column.
-ROUTE_FF = 5.0
-PLATE_FF = 0.8
-STRAP_FF = 60.0
+# Bottom-plate nets, VSS included, that one row's tracks can carry under its plates
+ROW_NETS = 6
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,45 +24,72 @@ OUTPUT = ROOT / "netlist" / "cap_array.sp"
 UNITS_OUTPUT = ROOT / "netlist" / "array_units.sp"
 PORTS = "TOP REFP BRAIL BOFF BHYS B0 B1 B2 B3 B4 B5 VSS"
 
+# Banks of one row of the outer half: 3 rail, 4 offset and 3 binary units.
+# The centre row holds the odd and the smallest banks.
+OUTER_ROW = ("offset", "rail", "offset", "binary", "rail", "offset", "binary", "rail", "offset", "binary")
+CENTRE_ROW = ("rail", "offset", "bit1", "hysteresis", "bit0")
+OUTER_BINARY = ("bit2", "bit3", "bit4", "bit5")
+
 
 class ArrayError(Exception):
     """A floor plan or netlist that breaks the array's unit counts."""
 
 
+def plate(column):
+    """Net of the top plates of an active column."""
+    return "TOP" if column % 2 == 0 else "REFP"
+
+
 def partner(row, column):
-    """Cell point-symmetric to (row, column) about the centre of the active grid."""
-    return ROWS - 1 - row, COLUMNS - 1 - column
+    """Cell point-symmetric to (row, column) about the centre of the units on the same plate."""
+    last = COLUMNS - 2 if plate(column) == "TOP" else COLUMNS
+    return ROWS - 1 - row, last - column
+
+
+def binary_slots(rows):
+    """Binary banks for the binary slots of the outer rows, each bank spread evenly along them."""
+    wanted = {name: units // 2 for name, _, units in BANKS if name in OUTER_BINARY}
+    total = sum(wanted.values())
+    if total != 3 * rows:
+        raise ArrayError(f"{total} binary pairs for {3 * rows} slots")
+    placed = dict.fromkeys(wanted, 0)
+    slots = []
+    for step in range(1, total + 1):
+        name = max(wanted, key=lambda bank: (wanted[bank] * step / total - placed[bank], -wanted[bank]))
+        placed[name] += 1
+        slots.append(name)
+    return slots
 
 
 def floor_plan():
-    """Map every active cell (row, column) to a bank, each bank placed in point-symmetric pairs."""
-    centre_row, centre_column = (ROWS - 1) / 2, (COLUMNS - 1) / 2
-    pairs = [(row, column) for row in range(ROWS // 2) for column in range(COLUMNS)]
-    pairs.sort(key=lambda cell: ((cell[0] - centre_row) ** 2 + (cell[1] - centre_column) ** 2, cell))
-
-    # Split the centre pair between the two odd banks
+    """Map every active cell (row, column) to a bank or to the reference plate."""
     plan = {}
-    centre = pairs.pop(0)
-    plan[centre] = "bit0"
-    plan[partner(*centre)] = "rail"
+    half = ROWS // 2
+    top_columns = COLUMNS // 2
 
-    # Keep the smallest banks next to the centre
-    for name in ("hysteresis", "bit1"):
-        cell = pairs.pop(0)
+    # Fill the outer rows, each mirrored into its partner row
+    slots = iter(binary_slots(half))
+    for row in range(half):
+        shift = (3 * row) % top_columns
+        for index in range(top_columns):
+            name = OUTER_ROW[(index + shift) % top_columns]
+            if name == "binary":
+                name = next(slots)
+            cell = (row, 2 * index)
+            plan[cell] = plan[partner(*cell)] = name
+
+    # Fill the centre row from the middle outwards, splitting the middle pair between the two odd banks
+    middle = top_columns // 2
+    plan[(half, 2 * (middle - 1))] = "bit0"
+    plan[(half, 2 * middle)] = "rail"
+    for offset, name in enumerate(CENTRE_ROW[:-1][::-1], start=1):
+        cell = (half, 2 * (middle - 1 - offset))
         plan[cell] = plan[partner(*cell)] = name
 
-    # Spread the other banks evenly along a row-by-row snake of the half grid
-    pairs.sort(key=lambda cell: (cell[0], cell[1] if cell[0] % 2 == 0 else -cell[1]))
-    wanted = {name: units // 2 for name, _, units in BANKS if name not in ("bit0", "hysteresis", "bit1")}
-    wanted["reference"] = REFERENCE_UNITS // 2
-    placed = dict.fromkeys(wanted, 0)
-    total = sum(wanted.values())
-    if total != len(pairs):
-        raise ArrayError(f"{total} pairs wanted but {len(pairs)} cells are left")
-    for step, cell in enumerate(pairs, start=1):
-        name = max(wanted, key=lambda bank: wanted[bank] * step / total - placed[bank])
-        placed[name] += 1
-        plan[cell] = plan[partner(*cell)] = name
+    # Put REFP in the odd columns
+    for row in range(ROWS):
+        for column in range(1, COLUMNS, 2):
+            plan[(row, column)] = "reference"
     return plan
 
 
@@ -72,10 +98,27 @@ def instance_name(bank, row, column):
     return f"x{bank}_{row:02d}_{column:02d}"
 
 
+def unit_grid(plan):
+    """Every unit of the full grid, ring included: (row, column) to (bank, name, top net, bottom net)."""
+    bottoms = dict(NETS, reference="VSS", dummy="VSS")
+    grid = {}
+    for row in range(ROWS + 2 * RING):
+        for column in range(COLUMNS + 2 * RING):
+            bank = plan.get((row - RING, column - RING), "dummy")
+            top = {"reference": "REFP", "dummy": "VSS"}.get(bank, "TOP")
+            grid[(row, column)] = (bank, instance_name(bank, row, column), top, bottoms[bank])
+    return grid
+
+
+def row_nets(grid, row):
+    """Bottom-plate nets of one row of the full grid, VSS first, then in bank order."""
+    order = ["VSS"] + [net for _, net, _ in BANKS]
+    return sorted({bottom for (line, _), (_, _, _, bottom) in grid.items() if line == row}, key=order.index)
+
+
 def netlist_text(plan):
     """The cap_array subcircuit for a floor plan."""
-    bottoms = {name: net for name, net, _ in BANKS}
-    units = {name: units for name, _, units in BANKS}
+    grid = unit_grid(plan)
     lines = [
         "* capacitor array",
         "* Generated by tools/gen_cap_array.py. Do not edit by hand: change the script and run it again.",
@@ -85,30 +128,16 @@ def netlist_text(plan):
         "",
         "* c0 is the capm plate and c1 the met3 plate below it, so c0 faces TOP and REFP.",
         "* The met3 plate sees met2, met1 and the substrate, and its larger parasitic is driven by the switches.",
+        "* Wire loads come from the extracted layout, so this netlist carries none.",
     ]
-    for name, _, count in BANKS:
-        lines += ["", f"* {name} bank"]
-        for (row, column), bank in sorted(plan.items()):
-            if bank == name:
-                lines.append(f"{instance_name(name, row + RING, column + RING)} TOP {bottoms[name]} {DEVICE} $ unit of the common-centroid grid")
-
-    lines += ["", "* reference plate"]
-    for (row, column), bank in sorted(plan.items()):
-        if bank == "reference":
-            lines.append(f"{instance_name('reference', row + RING, column + RING)} REFP VSS {DEVICE} $ unit, mirrors a TOP unit")
-
-    lines += ["", "* dummy ring"]
-    for row in range(ROWS + 2 * RING):
-        for column in range(COLUMNS + 2 * RING):
-            inside = RING <= row < ROWS + RING and RING <= column < COLUMNS + RING
-            if not inside:
-                lines.append(f"{instance_name('dummy', row, column)} VSS VSS {DEVICE} $ unit, edge shield for the outer units")
-
-    lines += ["", "* wire load estimates"]
-    lines.append(f"Cwtop TOP VSS {STRAP_FF:g}f")
-    lines.append(f"Cwrefp REFP VSS {STRAP_FF:g}f")
-    for name, net, _ in BANKS:
-        lines.append(f"Cw{name} {net} VSS {ROUTE_FF + PLATE_FF * units[name]:g}f")
+    groups = [(name, "unit of the common-centroid grid") for name, _, _ in BANKS]
+    groups += [("reference", "unit, mirrors a TOP unit"), ("dummy", "unit, edge shield for the outer units")]
+    titles = {"reference": "reference plate", "dummy": "dummy ring"}
+    for group, note in groups:
+        lines += ["", f"* {titles.get(group, group + ' bank')}"]
+        for (row, column), (bank, name, top, bottom) in sorted(grid.items()):
+            if bank == group:
+                lines.append(f"{name} {top} {bottom} {DEVICE} $ {note}")
     lines += ["", ".ends cap_array", ""]
     return "\n".join(lines)
 
@@ -126,19 +155,30 @@ def units_text():
 
 
 def check(text):
-    """Count the units of a cap_array netlist by their nets, and fail on any wrong count or repeated name."""
+    """Count the units of a cap_array netlist by their nets, and fail on any wrong count, repeated name or other element."""
     expected = {("TOP", net): units for _, net, units in BANKS}
     expected[("REFP", "VSS")] = REFERENCE_UNITS
     counts, names = {}, set()
+    inside = False
     for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x") or "sky130_fd_pr__cap_mim_m3_1" not in words:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
             continue
-        name = words[0].lower()
-        if name in names:
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if not keyword.startswith("x") or "sky130_fd_pr__cap_mim_m3_1" not in words:
+            raise ArrayError(f"element {words[0]} is not a unit capacitor")
+        if keyword in names:
             raise ArrayError(f"unit {words[0]} appears twice")
-        names.add(name)
-        if words[4:6] != ["w=2", "l=2"] or "m=" in line.split("$")[0]:
+        names.add(keyword)
+        if words[4:] != ["w=2", "l=2"]:
             raise ArrayError(f"unit {words[0]} is not one 2 x 2 um unit")
         key = (words[1], words[2])
         counts[key] = counts.get(key, 0) + 1
@@ -159,7 +199,7 @@ def plan_map(plan):
     letters = {"rail": "R", "offset": "O", "hysteresis": "H", "reference": "F", "dummy": "."}
     letters.update({f"bit{k}": str(k) for k in range(6)})
     rows = []
-    for row in range(ROWS + 2 * RING):
+    for row in reversed(range(ROWS + 2 * RING)):
         cells = []
         for column in range(COLUMNS + 2 * RING):
             bank = plan.get((row - RING, column - RING), "dummy")
@@ -171,11 +211,16 @@ def plan_map(plan):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-o", "--output", type=Path, default=OUTPUT)
-    parser.add_argument("--map", action="store_true", help="print the floor plan")
+    parser.add_argument("--map", action="store_true", help="print the floor plan, top row first")
     parser.add_argument("--check", action="store_true", help="fail if the output differs from what would be written")
     arguments = parser.parse_args()
 
     plan = floor_plan()
+    grid = unit_grid(plan)
+    crowded = [row for row in range(ROWS + 2 * RING) if len(row_nets(grid, row)) > ROW_NETS]
+    if crowded:
+        print(f"gen_cap_array: rows {crowded} need more than {ROW_NETS} tracks", file=sys.stderr)
+        return 1
     text = netlist_text(plan)
     counts = check(text)
     if arguments.map:
