@@ -1,8 +1,5 @@
 Controller check
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/controller.sp
-.param vdd=1.8
 .param period=30.5176u
 .param start=5u
 .param edge=3n

@@ -2,12 +2,11 @@ seventh-rail supply current over eight conversions
 .include ../netlist/seventh_rail.sp
 .include sources.sp
 
-.param vdd=1.8
-
 * Tighten the truncation error, because at the default the kit flops of the controller can
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.
 .option trtol=1
 .csparam period={period}
+.csparam run_end={16*period+0.1u}
 
 * supply
 Vdd VDD 0 {vdd}
@@ -22,8 +21,9 @@ xdut VIN VREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PG VDD 0 seventh_rail
 xload PG 0 0 VDD VDD pg_buffered sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 save i(vdd) i(vref) i(vvin) v(pg)
-tran 1u 488.3u
+tran 1u $&run_end
 
 * average over eight whole cycles once PG has settled
 let start = 8*period

@@ -2,11 +2,10 @@ seventh-rail function, whole macro at code 32
 .include ../netlist/seventh_rail.sp
 .include sources.sp
 
-.param vdd=1.8
-
 * Tighten the truncation error, because at the default the kit flops of the controller can
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.
 .option trtol=1
+.csparam stop={28*period}
 
 * supply
 Vdd VDD 0 {vdd}
@@ -26,11 +25,12 @@ xdut VIN VREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PG VDD 0 seventh_rail
 xload PG 0 0 VDD VDD pg_buffered sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vref) v(clk) v(en) v(vin_source) v(pg) v(xdut.hys) v(xdut.tick)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 1u 854.5u
+tran 1u $&stop
 let vin = v(vin_source)
 let hys = v(xdut.hys)
 let tick = v(xdut.tick)

@@ -1,75 +1,50 @@
-* Comparator input offset at TOP
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../netlist/preamp.sp
-.include ../netlist/strongarm.sp
-.param vdd=1.8
+seventh-rail comparator input offset at TOP
+.include comparator_harness.sp
+
+.param first_strobe={period/2}
+.csparam first_strobe={first_strobe}
+
 * Use gear integration, because the trapezoidal rule rings on the latch regeneration.
 .option method=gear
 
-* supply the comparator, the bench drivers and the reference
-VDD vdd 0 {vdd}
-VDDB vddb 0 {vdd}
-VREFS vrefs 0 0.6
-RREF vrefs vref 1k
-CREF vref 0 100p
-
 * reset the plates
-VPHR phrs 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0)
-RPHR phrs phri 1k
-XBUFR phri 0 0 vddb vddb phr sky130_fd_sc_hd__buf_2
+VPHR phrs 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 
-* strobe half a 32.768 kHz period after the reset
-VPHC phcs 0 PULSE(0 {vdd} 15.2588u 2n 2n 15.2548u 30.5176u)
-RPHC phcs phci 1k
-XBUFC phci 0 0 vddb vddb phc sky130_fd_sc_hd__buf_2
-
-* switch the plates to VREF
-XSWT top phr vref 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSWR refp phr vref 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* make each plate C_total
-XCTOP top bottom sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XCREF refp bottomref sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-CwTOP top 0 40f
-CwREFP refp 0 40f
+* strobe half a clock period after the start
+VPHC phcs 0 pulse(0 {vdd} {first_strobe} 2n 2n {period/2-4n} {period})
 
 * step the TOP plate after the reset, by the gain of EIN
-VSHAPE shape 0 PWL(0 0 1u 0 1.005u 1)
+VSHAPE shape 0 pwl(0 0 1u 0 1.005u 1)
 RSHAPE shape 0 1meg
 EIN inputs 0 shape 0 0
 RIN inputs bottom 1k
 RINREF 0 bottomref 1k
 
-* compare
-XPRE top refp phc outp outn vdd 0 preamp
-XARM outp outn phc dec done vdd 0 strongarm
-
-* load DEC and DONE with their next stage
-XLOADDEC dec 0 0 vddb vddb decb sky130_fd_sc_hd__inv_1
-XLOADDONE done 0 0 vddb vddb doneb sky130_fd_sc_hd__inv_1
-
 * Force time steps of 0.2 ns or less through the strobe. With longer steps
 * the gear integrator damps the latch regeneration and leaves it metastable.
-VTICK tick 0 PULSE(0 1m 15.2588u 0.2n 0.2n 0.2n 0.8n 80)
+VTICK tick 0 pulse(0 1m {first_strobe} 0.2n 0.2n 0.2n 0.8n 80)
 RTICK tick 0 1meg
 
 .control
+set num_threads=1
 save v(top) v(refp) v(dec) v(vdd)
 let low = -10m
 let high = 10m
 let dvlow = -10m
 let dvhigh = 10m
 let step = 0
+let before_strobe = first_strobe - 8n
+let read_at = first_strobe + 190n
+let stop = first_strobe + 200n
 
 * bisect the step between -10 and +10 mV down to a 10 uV bracket
 repeat 11
   let middle = (low + high) / 2
   alter @ein[gain]=$&middle
-  tran 1n 15.46u 0 1u
-  meas tran dectop find v(top) at=15.25u
-  meas tran decref find v(refp) at=15.25u
-  meas tran decision find v(dec) at=15.45u
+  tran 1n $&stop 0 1u
+  meas tran dectop find v(top) at=$&before_strobe
+  meas tran decref find v(refp) at=$&before_strobe
+  meas tran decision find v(dec) at=$&read_at
   let half = v(vdd)[0] / 2
   let step = step + 1
   if decision gt half

@@ -1,8 +1,5 @@
 Phase generator check
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../netlist/phase_gen.sp
-.param vdd=1.8
 .param period=30.5176u
 .param start=10u
 .param edge=3n
@@ -52,7 +49,7 @@ Xflop4 tick flop_q3 vload 0 0 vload vload flop_q4 sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-save vdd clk run done ph1 ph2 phc tick i(Vdd) xdut.clock_n
+save vdd clk run done ph1 ph2 phc tick i(Vdd) xdut.gated_clock_bar
 tran 50n 255u
 let period = 30.5176u
 let start = 10u
@@ -114,10 +111,10 @@ print t_nov_runoff_ns phc_max_off_v
 * power-down current with the clock running
 let t10 = start + 8*period
 meas tran idd_pd avg i(Vdd) from=$&t9 to=$&t10
-meas tran clock_n_min_pd min v(xdut.clock_n) from=$&t9 to=$&t10
+meas tran gated_clock_bar_min_pd min v(xdut.gated_clock_bar) from=$&t9 to=$&t10
 let idd_pd_na = -idd_pd*1e9
-let clock_n_droop_pd_v = supply - clock_n_min_pd
-print idd_pd_na clock_n_droop_pd_v
+let gated_clock_bar_droop_pd_v = supply - gated_clock_bar_min_pd
+print idd_pd_na gated_clock_bar_droop_pd_v
 
 * overlap of PH1 and PH2 over the whole run
 let lower = (v(ph1) lt v(ph2))*v(ph1) + (v(ph1) ge v(ph2))*v(ph2)

@@ -2,12 +2,11 @@ seventh-rail power-down current with the clock running
 .include ../netlist/seventh_rail.sp
 .include sources.sp
 
-.param vdd=1.8
-
 * Tighten the truncation error, because at the default the kit flops of the controller can
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.
 .option trtol=1
 .csparam period={period}
+.csparam run_end={12*period+0.1u}
 
 * supply, ramped while EN is low
 Vdd VDD 0 pwl(0 0 10u {vdd})
@@ -22,8 +21,9 @@ xdut VIN VREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PG VDD 0 seventh_rail
 xload PG 0 0 VDD VDD pg_buffered sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 save i(vdd) v(pg)
-tran 1u 366.3u
+tran 1u $&run_end
 
 * average over eight whole cycles after the start-up transient
 let start = 4*period

@@ -2,12 +2,11 @@ seventh-rail wake, EN at three clock phases with the rail above the threshold an
 .include ../netlist/seventh_rail.sp
 .include sources.sp
 
-.param vdd=1.8
-
 * Tighten the truncation error, because at the default the kit flops of the controller can
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.
 .option trtol=1
 .param above=1.2 below=1.0
+.csparam stop={6*period}
 
 * supply ramps while EN is low
 Vdd VDD 0 pwl(0 0 10u {vdd})
@@ -44,12 +43,13 @@ xload3 PG3 0 0 VDD VDD pg_buffered3 sky130_fd_sc_hd__inv_1
 xload4 PG4 0 0 VDD VDD pg_buffered4 sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vref) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(en1) v(en2) v(en3) v(en4) v(rail1) v(rail2) v(rail3) v(rail4) v(pg1) v(pg2) v(pg3) v(pg4)
-+ v(xdut1.tick) v(xdut2.tick) v(xdut3.tick) v(xdut4.tick)
-tran 1u 183.1u
++ v(xdut1.tick) v(xdut2.tick) v(xdut3.tick) v(xdut4.tick) v(xdut1.hys) v(xdut2.hys) v(xdut3.hys) v(xdut4.hys)
+tran 1u $&stop
 let vin1 = v(rail1)
 let vin2 = v(rail2)
 let vin3 = v(rail3)
@@ -58,6 +58,11 @@ let tick1 = v(xdut1.tick)
 let tick2 = v(xdut2.tick)
 let tick3 = v(xdut3.tick)
 let tick4 = v(xdut4.tick)
+let hys1 = v(xdut1.hys)
+let hys2 = v(xdut2.hys)
+let hys3 = v(xdut3.hys)
+let hys4 = v(xdut4.hys)
 wrdata wake.dat v(vdd) v(vref) v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(en1) v(en2) v(en3) v(en4) vin1 vin2 vin3 vin4 v(pg1) v(pg2) v(pg3) v(pg4) tick1 tick2 tick3 tick4
++ hys1 hys2 hys3 hys4
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw only the requirement and the plan. They worked concrete cases through it by hand from the kit's model files and Liberty data and ran no simulation. A second review of the plan added cases C1 and C2. Each finding below names the case that fails, its severity, the fix now in the design and the bench or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who saw only the requirement and the plan. They worked concrete cases through it by hand from the kit's model files and Liberty data and ran no simulation. A second review of the plan added cases C1 and C2. The first cut was then read as a whole at a design review, with a probe of one conversion of the analog top (R11 to R15), and the plan for the layout and the model was reviewed by hand (R16 to R20, and M1 to M3 in the plan). R16 and R18 concern the model, which is not built yet. Each finding below names the case that fails, its severity, the fix now in the design and the bench or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,10 +65,50 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
    * - C1
      - The trip, decision and DNL rows run on the schematic array, so a layout that adds 9 fF (1 Cu) between TOP and the rail bank's wiring moves the 1.4 V trip point by 22 mV without any schematic row noticing.
      - serious
-     - The trip, mismatch, decision and model-parameter benches must instantiate the extracted core with the comparator as schematic. Until the core is drawn, those rows are marked in ``signoff/pending`` as not yet extracted.
-     - Not built. Listed in ``signoff/pending`` (``layout``).
+     - The core is drawn and extracted, and the sign-off configuration gives it its layout, so the trip, mismatch, decision, function, current, power-down, wake and noise benches all simulate the extracted core with the comparator as schematic. The core alone is held within 3 mV of the ideal trip points by a row of its own.
+     - ``core_trip_error_drawn`` and ``code_weights`` in ``signoff/core.toml``; ``trip_error``, ``trip_error_mismatch`` and ``decision_time`` on the extracted core. The DNL row waits for the model (``signoff/pending``).
    * - C2
      - Swapping CODE3 and CODE4 between the select gates and the 8-unit and 16-unit banks moves code 8 by 76 mV. Codes 0, 32 and 63 set CODE0 to CODE4 all equal, so the transistor benches cannot see any swap among them.
      - serious
      - The model must take its six code weights from the core, by toggling each CODE pin and measuring the step on TOP, not from the bank capacitances. The DNL row then sees a swap.
      - Not built. Listed in ``signoff/pending`` (``model``).
+   * - R11
+     - Six decks named the kit by one machine's absolute path, so a hand run failed on any machine whose kit lay elsewhere.
+     - serious
+     - No deck carries a ``.lib`` or a kit ``.include``. signoff supplies the models, corner, temperature and cells, and every hand bench runs through ``signoff sim``: the core's bench through ``signoff/core.toml``, the block checks through ``benches/crossings.toml``.
+     - Every bench of both configurations in the CI run, on a fresh clone. The commands of the hand benches are in the README.
+   * - R12
+     - The decision row was taken on the comparator loaded by kit capacitors, while the specification sets the decision time on the extracted top plate.
+     - serious
+     - The bench named decision drives the analog top with the extracted core, bisects its own trip point at code 63, measures the gain from the rail to TOP minus REFP, and applies +1 and -1 mV at TOP through the rail.
+     - ``decision_time`` at ss_cold on the extracted core.
+   * - R13
+     - No bench checked when PG and HYS change, so a PG edge half a cycle early passed every row.
+     - serious
+     - The function and wake measurements count PG and HYS edges while EN is high that do not follow a rising TICK within 100 ns.
+     - ``pg_timing_function`` and ``pg_timing_wake`` at every corner.
+   * - R14
+     - The trip bench read DEC 5 us after the strobe without checking that the latch had resolved.
+     - serious
+     - The trip bench counts trials in which DONE was not low before the strobe or not high when DEC is read.
+     - ``latch_resolution`` at every corner and ``latch_resolution_mismatch`` over ten samples.
+   * - R15
+     - At the start of the sample phase the reference banks fall in about 0.1 ns, TOP dips, and the rail bank, floating in the non-overlap, follows it. In the trip bench of the first cut (schematic) BRAIL reached -0.43 V at the crossing ff, 1.98 V, -40 C with high R and C, below the -0.35 V at which the switching order had to change.
+     - minor
+     - The rail bank is held at VSS by a latch that PH2 sets and a delayed PH1 clears, and the rail gate opens only once the hold is off (``sample_switches``).
+     - The trip bench prints the lowest BRAIL, BOFF and TOP, at every corner and at each crossing (``doc/crossings.md``).
+   * - R17
+     - A decision bench centred on its own trip point cannot judge polarity, and one centred on the ideal point fails a good design at ff_hot, code 63.
+     - serious
+     - ``decision_time`` is taken on the extracted core about the deck's own trip point. ``decision_polarity`` and its planted fault (an unequal input pair) stay on the comparator bench, with kit capacitors and exactly +1 and -1 mV at TOP.
+     - ``decision_time`` at ss_cold; ``decision_polarity`` at every corner and the planted fault ``unequal_input_pair``.
+   * - R19
+     - A swap planted in the schematic alone cannot move a figure taken from the extracted layout.
+     - serious
+     - The bank table lives in one module (``tools/banks.py``). The cap_array generator and the layout script both read it and the floor plan, so the schematic and the layout cannot disagree on which unit belongs to which bank, and LVS holds them to each other. The model fault that uses this waits for the model.
+     - LVS of the core in ``signoff/core.toml``. The weight row ``code_weights`` reads each CODE bit's weight from the extracted core.
+   * - R20
+     - The suggested layout fault, one met4 crossing of a BRAIL strap, adds 0.1 to 0.2 fF and fails nothing, and the core bench probed inner nets that a layout fault cannot reach.
+     - serious
+     - The planted layout fault brings TOP down on metal 3 over the BRAIL bus, which adds 3.15 fF from TOP to BRAIL and 1.37 fF to BOFF in the extraction of the patched layout. Every inner net that a bench probes (BRAIL, BOFF, BHYS, B0 to B5) is labelled in the core's top cell.
+     - The fault ``top_over_rail_bus`` fails ``core_trip_error_drawn`` in ``signoff/core.toml``.

@@ -8,8 +8,13 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-PERIOD = 30.5176e-6
+from bench_clock import period as bench_period  # noqa: E402
+from function_measure import thresholds  # noqa: E402
+
+PERIOD = bench_period()
 VDD = 1.8
+# The model flag follows TICK by this much, inside the 100 ns that the benches allow.
+FLAG_DELAY = 50e-9
 
 
 def square(time, period, delay, high=VDD):
@@ -37,7 +42,7 @@ def grid():
 
 def model_macro(time, vin, enable_at, code=32, vref=0.6, period=PERIOD, bad_vote=False):
     """Ideal macro: CLK, TICK, PG and HYS for a rail vin(t), as the controller and comparator should act."""
-    rising, release = vref * (84 + code) / 63, vref * (82 + code) / 63
+    rising, release = thresholds(code, vref)
     clock = square(time, period, period)
     tick = np.zeros_like(time)
     pg = np.zeros_like(time)
@@ -52,5 +57,5 @@ def model_macro(time, vin, enable_at, code=32, vref=0.6, period=PERIOD, bad_vote
         count = count + 1 if decision != flag else 0
         if count == (2 if bad_vote else 3):
             flag, count = decision, 0
-        pg[time >= start + 200e-9] = flag * VDD
+        pg[time >= start + FLAG_DELAY] = flag * VDD
     return clock, tick, pg

@@ -88,3 +88,48 @@ def test_missing_vector_fails(grid, tmp_path):
 def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["function_measure", str(tmp_path / "none.dat")])
     assert function_measure.main() == 1
+
+
+def test_flag_edges_follow_tick(grid, tmp_path):
+    figures = function_measure.measure(waves.read(write(tmp_path / "f.dat", bench(grid, LEVELS))))
+    assert figures["pg_untimed_edges"] == 0
+
+
+def test_flag_edge_150_ns_after_tick_is_counted(grid, tmp_path):
+    columns = bench(grid, LEVELS)
+    pg = columns["pg"]
+    edges = len(function_measure.edges(grid, pg, VDD))
+    assert edges == 3
+    columns["pg"] = np.interp(grid - 100e-9, grid, pg)
+    figures = function_measure.measure(waves.read(write(tmp_path / "f.dat", columns)))
+    assert figures["pg_untimed_edges"] == edges
+    columns["pg"] = pg
+    columns["hys"] = np.interp(grid - 100e-9, grid, pg)
+    figures = function_measure.measure(waves.read(write(tmp_path / "f.dat", columns)))
+    assert figures["pg_untimed_edges"] == edges
+    columns["hys"] = np.interp(grid - 40e-9, grid, pg)
+    figures = function_measure.measure(waves.read(write(tmp_path / "f.dat", columns)))
+    assert figures["pg_untimed_edges"] == 0
+
+
+def test_flag_edge_before_any_tick_is_counted(grid, tmp_path):
+    columns = bench(grid, LEVELS)
+    early = (grid > 2.0 * PERIOD) & (grid < 2.2 * PERIOD)
+    columns["hys"] = np.where(early, VDD, columns["hys"])
+    figures = function_measure.measure(waves.read(write(tmp_path / "f.dat", columns)))
+    assert figures["pg_untimed_edges"] == 2
+
+
+def test_flag_edges_before_enable_are_not_judged(grid, tmp_path):
+    columns = bench(grid, LEVELS)
+    glitch = (grid > 0.5 * PERIOD) & (grid < 0.7 * PERIOD)
+    columns["pg"] = np.where(glitch, VDD, columns["pg"])
+    figures = function_measure.measure(waves.read(write(tmp_path / "f.dat", columns)))
+    assert figures["pg_untimed_edges"] == 0
+
+
+def test_main_fails_on_garbled_file(tmp_path, monkeypatch):
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(pg) v(en)\n0 0 0\n1e-6 1.8 oops\n2e-6 1.8 1.8\n")
+    monkeypatch.setattr("sys.argv", ["function_measure", str(garbled)])
+    assert function_measure.main() == 1

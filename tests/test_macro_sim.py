@@ -25,3 +25,30 @@ def test_found_thresholds_read_the_rail_at_each_edge():
     rises, falls = macro_sim.found_thresholds(time, rail, pg, 1.8)
     assert rises == pytest.approx([1.03], abs=1e-3)
     assert falls == pytest.approx([1.02], abs=1e-3)
+
+
+def test_unset_kit_root_fails_plainly():
+    with pytest.raises(macro_sim.KitError, match="PDK_ROOT is not set"):
+        macro_sim.kit_folder({})
+
+
+def test_kit_root_without_the_kit_fails(tmp_path):
+    with pytest.raises(macro_sim.KitError, match="no such file"):
+        macro_sim.kit_folder({"PDK_ROOT": str(tmp_path)})
+
+
+def test_kit_root_with_the_kit_is_taken(tmp_path):
+    kit = tmp_path / "sky130A"
+    for part in ("libs.tech/combined/sky130.lib.spice", "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"):
+        (kit / part).parent.mkdir(parents=True, exist_ok=True)
+        (kit / part).write_text("* stand-in\n")
+    assert macro_sim.kit_folder({"PDK_ROOT": str(tmp_path)}) == kit
+    text = macro_sim.deck(kit, "ss", 1.62, -40, 32, [(0.0, 1.0), (1e-5, 1.0)], 1e-5)
+    assert f".lib {kit}/libs.tech/combined/sky130.lib.spice ss" in text
+    assert ".temp -40" in text
+
+
+def test_main_without_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setattr("sys.argv", ["macro_sim", "--record", "unused.md"])
+    assert macro_sim.main() == 1

@@ -74,3 +74,11 @@ def test_read_refuses_garbled_files(tmp_path, text):
 def test_read_refuses_missing_file(tmp_path):
     with pytest.raises(waves.WaveError):
         waves.read(tmp_path / "none.dat")
+
+
+def test_untimed_edges_known_answer():
+    ticks = np.array([2.0, 3.0])
+    assert waves.untimed_edges(np.array([2.05, 3.05]), ticks, 0.1) == 0
+    assert waves.untimed_edges(np.array([1.0, 2.05, 3.5]), ticks, 0.1) == 2
+    assert waves.untimed_edges(np.array([3.15]), ticks, 0.1) == 1
+    assert waves.untimed_edges(np.array([]), ticks, 0.1) == 0

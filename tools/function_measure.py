@@ -14,6 +14,8 @@ from banks import HYSTERESIS_UNITS, OFFSET_UNITS, RAIL_UNITS  # noqa: E402
 GUARD_V = 0.005
 # Decisions are counted from this many clock periods into a level.
 SETTLE_PERIODS = 4.5
+# PG and HYS change only this soon after a rising TICK.
+TICK_WINDOW = 100e-9
 
 
 def thresholds(code, vref):
@@ -66,7 +68,10 @@ def measure(data):
         raise waves.WaveError("the clock has fewer than three rising edges")
     period = float(np.median(np.diff(clock_edges)))
     pg, hys = waves.signal(data, "pg"), waves.signal(data, "hys")
-    pg_edges = np.sort(np.concatenate([waves.crossings(time, pg, vdd / 2, edge) for edge in ("rise", "fall")]))
+    pg_edges = edges(time, pg, vdd)
+    untimed = flag_timing(time, [pg, hys], ticks, enable[0], vdd)
+    print(f"function: {untimed} PG or HYS edges while EN is high follow no rising TICK within "
+          f"{TICK_WINDOW * 1e9:.0f} ns")
 
     errors, checks, toggles = 0, 0, []
     flag = 0
@@ -88,7 +93,21 @@ def measure(data):
     if checks == 0:
         raise waves.WaveError("no settled level was long enough to check")
     return {"pg_errors": errors, "pg_checks": checks, "conversion_errors": conversion_errors(clock_edges, ticks),
-            "pg_toggles_at_trip": max(toggles) if toggles else None}
+            "pg_toggles_at_trip": max(toggles) if toggles else None, "pg_untimed_edges": untimed}
+
+
+def edges(time, values, vdd):
+    """Rising and falling crossings of half the supply, in time order."""
+    return np.sort(np.concatenate([waves.crossings(time, values, vdd / 2, edge) for edge in ("rise", "fall")]))
+
+
+def flag_timing(time, signals, ticks, enabled, vdd):
+    """Edges of the signals after EN rose that do not follow a rising TICK within TICK_WINDOW."""
+    late = 0
+    for values in signals:
+        moments = edges(time, values, vdd)
+        late += waves.untimed_edges(moments[moments > enabled], ticks, TICK_WINDOW)
+    return late
 
 
 def conversion_errors(clock_edges, ticks):

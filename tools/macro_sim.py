@@ -11,11 +11,28 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
+from bench_clock import period  # noqa: E402
 from function_measure import decode, thresholds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-PERIOD = 30.5176e-6
+PERIOD = period()
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(Exception):
+    """The kit cannot be found."""
+
+
+def kit_folder(environment=os.environ):
+    """The sky130A folder under $PDK_ROOT."""
+    root = environment.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    kit = Path(root, "sky130A")
+    for part in ("libs.tech/combined/sky130.lib.spice", "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"):
+        if not (kit / part).is_file():
+            raise KitError(f"{kit / part}: no such file under PDK_ROOT")
+    return kit
 
 
 def staircase(rising, release, step, count, cycles):
@@ -39,9 +56,8 @@ def found_thresholds(time, rail, pg, vdd):
     return at(rises), at(falls)
 
 
-def deck(corner, vdd, temp, code, points, stop):
+def deck(kit, corner, vdd, temp, code, points, stop):
     """Deck text for the sweep."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
     rail = " ".join(f"{moment:.9g} {volts:.6f}" for moment, volts in points)
     return f"""seventh-rail threshold sweep
 .lib {kit}/libs.tech/combined/sky130.lib.spice {corner}
@@ -85,12 +101,18 @@ def main():
     if not 0 <= args.code <= 63:
         parser.error("code runs from 0 to 63")
 
+    try:
+        kit = kit_folder()
+    except KitError as error:
+        print(f"sim: {error}", file=sys.stderr)
+        return 1
+
     name = f"{args.corner}_{args.vdd:g}V_{args.temp:g}C_code{args.code}"
     folder = ROOT / "build" / "sim" / name
     folder.mkdir(parents=True, exist_ok=True)
     rising, release = thresholds(args.code, 0.6)
     points, stop = staircase(rising, release, args.step_mv / 1000, args.steps, args.cycles)
-    (folder / "sweep.sp").write_text(deck(args.corner, args.vdd, args.temp, args.code, points, stop))
+    (folder / "sweep.sp").write_text(deck(kit, args.corner, args.vdd, args.temp, args.code, points, stop))
 
     # Simulate the sweep
     print(f"sim: {name}, {stop * 1e3:.2f} ms of rail steps, running ngspice in {folder}")

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Yosys JSON to SPICE subcircuit of sky130_fd_sc_hd cells."""
 
+# yosys's write_spice is not used, because it takes the Liberty pin order and drops the supply pins
+# (VPWR, VGND, VPB, VNB), so its instances do not fit the kit's SPICE subcircuits.
+
 import argparse
 import json
 import os

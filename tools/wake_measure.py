@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
-from function_measure import GUARD_V, decode, thresholds  # noqa: E402
+from function_measure import GUARD_V, TICK_WINDOW, decode, flag_timing, thresholds  # noqa: E402
 
 DECISIONS = 3
 # PG is judged once the supply has ramped to this share of its final value.
@@ -24,7 +24,7 @@ def supply_up(time, supply):
 
 
 def one_case(data, case, vdd, period, rising, release, powered):
-    """(valid_cycles, pg_low_max_v) of one macro of the bench."""
+    """(valid_cycles, pg_low_max_v, pg_untimed_edges) of one macro of the bench."""
     time = data["time"]
     enable = waves.crossings(time, waves.signal(data, f"en{case}"), vdd / 2, "rise")
     if len(enable) != 1:
@@ -36,8 +36,9 @@ def one_case(data, case, vdd, period, rising, release, powered):
         raise waves.WaveError(f"case {case}: the rail at {volts:.4f} V is too near a threshold to expect a PG")
     above = volts >= rising + GUARD_V
     pg = waves.signal(data, f"pg{case}")
-    ticks = waves.crossings(time, waves.signal(data, f"tick{case}"), vdd / 2, "rise")
-    ticks = ticks[ticks > enable[0]]
+    all_ticks = waves.crossings(time, waves.signal(data, f"tick{case}"), vdd / 2, "rise")
+    untimed = flag_timing(time, [pg, waves.signal(data, f"hys{case}")], all_ticks, enable[0], vdd)
+    ticks = all_ticks[all_ticks > enable[0]]
     pg_rise = waves.first_after(waves.crossings(time, pg, vdd / 2, "rise"), enable[0])
     decided = ticks[DECISIONS - 1] if len(ticks) >= DECISIONS else math.nan
     low_until = decided if above else time[-1]
@@ -56,8 +57,8 @@ def one_case(data, case, vdd, period, rising, release, powered):
         valid = ((pg_rise if above else decided) - enable[0]) / period
     side = "above" if above else "below"
     print(f"wake: case {case}, rail {volts:.3f} V ({side}), EN at {enable[0]:.6g} s, valid after {valid:.3f} cycles, "
-          f"PG low up to {pg_low:.4f} V")
-    return valid, pg_low
+          f"PG low up to {pg_low:.4f} V, {untimed} PG or HYS edges not within {TICK_WINDOW * 1e9:.0f} ns of TICK")
+    return valid, pg_low, untimed
 
 
 def measure(data):
@@ -79,8 +80,8 @@ def measure(data):
 
 
 def main():
-    return waves.post("wake", measure, lambda results: [line for valid, pg_low in results for line in (
-        f"valid_cycles = {valid:.4f}", f"pg_low_max_v = {pg_low:.4f}")])
+    return waves.post("wake", measure, lambda results: [line for valid, pg_low, untimed in results for line in (
+        f"valid_cycles = {valid:.4f}", f"pg_low_max_v = {pg_low:.4f}", f"pg_untimed_edges = {untimed}")])
 
 
 if __name__ == "__main__":

@@ -96,6 +96,15 @@ def first_after(times, start):
     return float(later[0]) if len(later) else math.nan
 
 
+def untimed_edges(edges, ticks, window):
+    """Edges that come before any tick, or more than window after the last one."""
+    late = 0
+    for edge in edges:
+        earlier = ticks[ticks <= edge]
+        late += len(earlier) == 0 or edge - earlier[-1] > window
+    return int(late)
+
+
 def post(bench, measure, report):
     """Measure a bench's wrdata file and print its figures as lines 'name = value'. Returns the exit status."""
     parser = argparse.ArgumentParser(description=f"{bench} bench measurement")

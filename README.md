@@ -4,6 +4,8 @@ seventh-rail is a power-good macro for the output rail of a SKY130 buck converte
 
 The comparison is made in the charge domain. The rail is sampled onto a 63-unit capacitor bank while the top plate (TOP) is reset to the 0.6 V reference. The bank then falls to VSS while an 84-unit offset bank and a binary bank of 1 to 32 units, selected by the code, rise to the reference. TOP moves by (N x VREF - 63 x VIN) / C_total with N = 84 + CODE, and its sign is the decision. A dynamic integrating preamplifier compares TOP with a reference plate (REFP) of equal capacitance, so that the preamplifier's kickback and the reset switches' charge land on both inputs alike. A StrongARM latch resolves the preamplifier's outputs, and its DONE output starts the next sample phase, so the comparator has the whole low half of the clock to decide.
 
+The core (the capacitor array and its sampling switches) is drawn in common centroid and extracted, and every bench that includes it simulates the extracted netlist. The comparator, the phase generator and the controller are simulated as schematics.
+
 ## Block diagram
 
     VIN --------+
@@ -23,34 +25,51 @@ The comparison is made in the charge domain. The rail is sampled onto a 63-unit 
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout has been extracted yet), with the controller simulated as sky130_fd_sc_hd cells, in the sign-off run `signoff run signoff/seventh_rail.toml` of this commit (the run that `.ci/run` makes). The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The figures below come from the two sign-off runs that `.ci/run` makes, `signoff run signoff/seventh_rail.toml` and `signoff run signoff/core.toml`, on the commit that last changed this table. In both, the core is its extracted layout and the other blocks are their schematics, with the controller as sky130_fd_sc_hd cells. signoff's own table marks these rows "on the schematic", because some of the blocks in each bench are schematics. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | Result | Worst at | Bench |
 |---|---|---|---|---|
 | PG errors at settled rail levels (function, function_typical) | 0 | 0 at tt, ss_cold and ff_hot | | function |
 | Cycles without exactly one conversion, rail held at the threshold (conversion_errors) | 0 | 0 | | function |
 | PG edges with the rail exactly at the threshold for six cycles (trip_toggles) | at most 1 | 1 | tt, ss_cold, ff_hot | function |
-| Average VDD current, 32.768 kHz (idd_avg) | at most 0.5 uA | 0.0226 uA | tt | current |
-| Average VREF current, reported apart (iref_avg) | | 24.2 nA | tt | current |
-| Average VIN current, reported apart (irail_avg) | | 24.8 nA | tt | current |
-| Power-down VDD current, CLK running (idd_pd) | at most 20 nA | 1.43 nA | tt | powerdown |
-| Power-down VDD current, fast and hot (idd_pd_hot, stretch) | at most 100 nA | 6.27 nA | ff_hot | powerdown |
+| PG or HYS edges not within 100 ns of a rising TICK (pg_timing_function, pg_timing_wake) | 0 | 0 | | function, wake |
+| Average VDD current, 32.768 kHz (idd_avg) | at most 0.5 uA | 0.0432 uA | tt | current |
+| Average VREF current, reported apart (iref_avg) | | 43.8 nA | tt | current |
+| Average VIN current, reported apart (irail_avg) | | 40.0 nA | tt | current |
+| Power-down VDD current, CLK running (idd_pd) | at most 20 nA | 1.51 nA | tt | powerdown |
+| Power-down VDD current, fast and hot (idd_pd_hot, stretch) | at most 100 nA | 7.27 nA | ff_hot | powerdown |
 | Cycles from EN rising to PG valid (wake_cycles) | at most 8 | 4.00 | ss_cold, EN half a cycle after a CLK edge | wake |
-| Highest PG while it must be low, power-down and wake (pg_low) | at most 0.15 V | 0.0001 V | tt | wake |
-| Trip-point error at codes 0, 32 and 63 (trip_error) | at most 25 mV | 4.25 mV | ff_hot, code 63 | trip |
-| Trip-point error, 10 mismatch samples (trip_error_mismatch) | at most 25 mV | 11.75 mV | tt, sample 4 | trip |
-| Hysteresis at codes 0 and 32 (hysteresis, project row) | 14.29 to 23.81 mV | 18.55 to 19.05 mV | tt | trip |
+| Highest PG while it must be low, power-down and wake (pg_low) | at most 0.15 V | 0.0001 V | ff_hot | wake |
+| Trip-point error at codes 0, 32 and 63 (trip_error) | at most 25 mV | 3.25 mV | ff_hot, code 63 | trip |
+| Trip-point error, 10 mismatch samples (trip_error_mismatch) | at most 25 mV | 9.25 mV | tt, sample 2 | trip |
+| Trip-bench trials whose latch did not resolve (latch_resolution, and over the samples) | 0 | 0 | | trip |
+| Hysteresis at codes 0 and 32 (hysteresis, project row) | 14.29 to 23.81 mV | 18.55 to 19.05 mV | ff_hot | trip |
 | Comparator offset at TOP, sigma of 30 samples (offset_sigma) | at most 2 mV | 1.00 mV | tt | offset |
-| Decision time, 1 mV at TOP (decision_time) | at most 200 ns | 28.2 ns | ss_cold | decision |
-| DEC wrong for +1 or -1 mV at TOP (decision_polarity, project row) | 0 | 0 | | decision |
+| Decision time, 1 mV at TOP about the trip point of code 63 (decision_time) | at most 200 ns | 29.4 ns | ss_cold | decision |
+| DEC wrong for exactly +1 or -1 mV at TOP, kit capacitors (decision_polarity, project row) | 0 | 0 | | comparator |
 | Noise referred to the rail, estimate (noise_rail, stretch) | at most 1 mVrms | 0.81 mVrms | ff_hot | noise |
+| Trip-point error of the core alone at codes 0, 32 and 63 (core_trip_error, and core_trip_error_drawn as a project row) | at most 25 mV, 3 mV | 0.66 mV | ff_hot | core_transfer |
+| Largest error of a CODE bit's or the hysteresis bank's weight (code_weights, project row) | at most 0.25 unit | 0.0075 unit | ff_hot | core_transfer |
+| DRC (the kit's KLayout deck and Magic's full rules) and LVS of the core | 0 errors, match | 0 errors, match | | signoff/core.toml |
 | DNL, model agreement, logic bench, reset test, flow slack and routing | | not built | | |
 
-The supply current of 22.6 nA is about 1.2 pJ a conversion. From the block benches, run by hand on the schematic at tt, the comparator takes about 0.5 pJ a decision, the phase generator about 0.5 pJ with its loads and the controller about 0.2 pJ.
+The supply current of 43.2 nA is about 2.4 pJ a conversion. The same current bench with the core's schematic (`signoff sim signoff/seventh_rail.toml current --corner tt --schematic`) reads 25.8 nA, 22.2 nA from VREF and 18.2 nA from VIN, so most of the rise comes from the extracted wiring, which every switch driver and both references charge once a conversion. The extraction puts 514 fF on the rail bank's bottom plate (256 fF of it to VSS and 191 fF to the offset bank's) and 513 fF on the offset bank's, against the 55 and 71 fF that the first cut estimated.
 
 The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds the kT/C noise of TOP and REFP to the preamplifier's input noise integrated over its measured integration window.
 
+The block benches were also run once at the crossings of process, supply, temperature and passives that the ranges allow, outside CI (`make -j3 crossings`). Every row those benches carry was met there, with the extracted core. The results are in `doc/crossings.md`.
+
 Items that are not met or not built yet are listed in `signoff/pending`, which CI prints after every run.
+
+## Layout of the core
+
+![Core layout](doc/figures/core_layout.png)
+
+The core measures 135.1 x 99.0 um (13,379 um2, from LVS in `signoff run signoff/core.toml`). The picture is generated by `make layout-png` from the layout that `make layout` draws. The array holds 506 MIM units of 2 x 2 um (sky130_fd_pr__cap_mim_m3_1) at a 4 um pitch: 21 rows of 20 active units and a ring of dummies on VSS. TOP units fill the even columns and REFP units the odd ones, so that each column's metal 4 strap carries one net and every unit has the same metal over it. Within the TOP columns, each bank is placed in pairs that are point-symmetric about the centre, so a linear gradient in either axis leaves the ratio (84 + CODE) / 63 unchanged to first order. The one unpaired cell at the centre is split between the 1-unit bank and the rail bank. The bottom plates leave on metal 1 tracks under the plates and metal 2 buses beside the array, and TOP and REFP leave on metal 5. The sampling switches are drawn beside the array, with their select logic in sky130_fd_sc_hd cells that the schematic instantiates too.
+
+The layout script (`layout/core.py`) reads the bank table and the floor plan from the same Python modules as the netlist generator (`tools/banks.py` and `tools/gen_cap_array.py`), so the schematic and the layout cannot disagree on which unit belongs to which bank, and LVS holds them to each other.
+
+The extracted netlist (`make pex`) holds 506 sky130_fd_pr__cap_mim_m3_1 instances, one for each unit with no m= merging, so each unit draws its own mismatch. It carries 1,954 fF of wiring capacitance. The coupling from TOP to each bank's bottom plate is 0.66 fF a unit, the same for every bank, so it does not move the ratio. REFP couples to the switched bottom plates by 1.3 fF (BRAIL), 1.5 fF (BOFF) and 2.0 fF (B5) at most.
 
 ## Ports
 
@@ -73,20 +92,43 @@ On a fresh machine with the tools below, run these two commands from the project
     bash .ci/run
     make sim CORNER=ss VDD=1.62 TEMP=-40
 
-The first installs the Python packages into `build/venv`, synthesises the controller, runs the tests of the measurement scripts and then the whole sign-off. The second simulates the whole macro at one corner with the rail stepped a few cycles per step across the rising and release thresholds of code 32, and appends its result to `doc/sim_results.md`. It runs for several minutes and is not part of CI.
+The first installs the Python packages into `build/venv`, synthesises the controller, draws the core, runs the tests of the measurement scripts and then both sign-off runs. The second simulates the whole macro at one corner with the rail stepped a few cycles per step across the rising and release thresholds of code 32, and appends its result to `doc/sim_results.md`. It runs for several minutes and is not part of CI.
 
-While you work on one bench, run it at one corner:
+The layout has make targets of its own. Each calls signoff's own checks, and the project has no DRC, LVS or extraction of its own.
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core into `build/layout/core.gds` |
+| `make drc` | `signoff run signoff/core.toml --only drc`: the kit's KLayout deck and Magic's full rules |
+| `make lvs` | `signoff run signoff/core.toml --only lvs`: Magic's extraction against the schematic in netgen |
+| `make pex` | `signoff extract signoff/core.toml core`: the extracted netlist in `build/extracted/core.spice` |
+| `make layout-png` | the picture of the layout in `doc/figures/core_layout.png` |
+| `make crossings` | every block bench at the four crossings of `doc/crossings.md` (about 11 CPU minutes, `make -j3` runs three at a time) |
+
+While you work on one bench, run it at one corner and with no mismatch samples:
 
     . build/venv/bin/activate
-    signoff sim signoff/seventh_rail.toml trip --corner tt
+    signoff sim signoff/seventh_rail.toml trip --corner tt --samples 0
+
+The same command runs any bench of the sign-off configuration (function, current, powerdown, wake, trip, decision, comparator, offset, noise). The other benches are run by hand in the same way, through the configuration that holds them:
+
+| Bench | Command |
+|---|---|
+| core_transfer, the extracted core alone | `signoff sim signoff/core.toml core_transfer --corner tt` |
+| phase_gen_check, the phase generator | `signoff sim benches/crossings.toml phase_gen_check --corner tt --samples 0` |
+| controller_check, the controller in kit cells | `signoff sim benches/crossings.toml controller_check --corner tt --samples 0` |
+
+Add `--schematic` to simulate the core's schematic instead of its layout. Every deck leaves the models, the corner and the kit cells to signoff, so none of them names a path of the kit.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
-| SKY130 PDK under `$PDK_ROOT` (sky130A, sky130_fd_sc_hd) | device models and kit cells |
+| SKY130 PDK under `$PDK_ROOT` (sky130A, sky130_fd_sc_hd) | device models, kit cells and their layouts |
 | yosys 0.69 with read_slang | synthesis of the controller to kit cells |
+| KLayout 0.30 (the klayout module of the Python that `$PYTHON_EXE` names) | the layout script and its picture |
+| Magic and netgen | DRC, LVS and extraction, run by signoff |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests, installed by `make setup` |
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. |
 
@@ -96,28 +138,33 @@ While you work on one bench, run it at one corner:
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit a block, and the two levels above them |
+| netlist/ | one hand-written SPICE subcircuit a block, and the two levels above them. cap_array.sp and array_units.sp are generated by tools/gen_cap_array.py |
+| layout/ | the layout script of the core and the script of its picture |
 | rtl/, synth/ | the controller and its yosys script |
-| benches/ | ngspice decks: the sign-off benches, and the block checks core_transfer, phase_gen_check and controller_check, which are run by hand |
-| tools/ | the cap_array generator, the netlist writer of the controller and the measurement scripts |
+| benches/ | ngspice decks: the sign-off benches, the block checks phase_gen_check and controller_check, and the configuration of the crossings |
+| tools/ | the bank table, the cap_array generator, the netlist writer of the controller and the measurement scripts |
 | tests/ | tests of the scripts, their cases and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review, the design failures and the recorded sweeps |
+| signoff/ | the two sign-off configurations (the macro, and the drawn core), the locked limits and the list of open items |
+| doc/ | the design review, the design failures, the crossings, the recorded sweeps and the figures |
+
+The netlist writer (tools/netlist_to_spice.py) stands in for yosys's write_spice, which takes the Liberty pin order and drops the kit cells' supply pins.
 
 ## CPU time
 
-The table gives the time of each ngspice run of the sign-off run above, from the start and end stamps of its log (`python3 tools/cpu_table.py`). Every run uses one thread and the run never starts more runs than cores, so the times stand for CPU time. The whole run took 9.4 minutes of wall time on 8 cores.
+The table gives the time of each ngspice run of the two sign-off runs above, from the start and end stamps of its log (`python3 tools/cpu_table.py build/signoff/seventh_rail` and `build/signoff/core`). Every run uses one thread and the run never starts more runs than cores, so the times stand for CPU time. The run of the macro took 6.9 minutes of wall time on 8 cores (50 CPU minutes), and the run of the core 32 s.
 
 | Bench | Runs | Seconds a run | Total minutes |
 |---|---|---|---|
-| current | 1 | 142 | 2.4 |
-| decision | 3 | 6 to 7 | 0.3 |
-| function | 3 | 218 to 244 | 11.5 |
-| noise | 3 | 4 to 5 | 0.2 |
-| offset | 30 | 8 to 12 | 4.8 |
-| powerdown | 2 | 23 to 24 | 0.8 |
-| trip | 13 | 87 to 118 | 21.6 |
-| wake | 3 | 427 to 550 | 24.6 |
-| all | 58 | | 66.1 |
+| comparator | 3 | 4 | 0.2 |
+| current | 1 | 96 | 1.6 |
+| decision | 1 | 40 | 0.7 |
+| function | 3 | 143 to 160 | 7.5 |
+| noise | 3 | 3 | 0.1 |
+| offset | 30 | 5 to 7 | 2.7 |
+| powerdown | 2 | 13 to 14 | 0.4 |
+| trip | 13 | 82 to 102 | 20.3 |
+| wake | 3 | 273 to 405 | 16.9 |
+| core_transfer (signoff/core.toml) | 3 | 13 to 17 | 0.8 |
+| all | 62 | | 51.3 |
 
-One 32 kHz cycle of the whole macro (seventh_rail, with the controller in kit cells) costs about 8 s at tt, from the function bench (28 cycles in 227 s with the model load). One conversion of seventh_rail_analog costs about 3 s at tt, from the trip bench (35 one-conversion trials in 104 s). The wake bench simulates four macros at once, so each of its cycles costs about four times as much. The planted fault reruns the decision bench at three corners, about 20 s more.
+The layout checks of the core took 5.3 s (DRC), 1.6 s (LVS) and 1.6 s (extraction) in the same run, from its report. The planted faults rerun the comparator bench at three corners (about 12 s) and the core's bench at three corners after redrawing the layout (about 18 s). One 32 kHz cycle of the whole macro costs about 5 s at tt, from the function bench (28 cycles in 143 s with the extracted core). One conversion of seventh_rail_analog costs about 2.5 s at tt, from the trip bench (35 one-conversion trials in 86 s).

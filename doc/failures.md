@@ -12,9 +12,27 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 
 **Trip points 15 mV low on the analog top.** The first trip bench of the whole analog top read the rising thresholds 14 to 16 mV low at tt, while the core alone was within 0.1 mV. The preamp kicks TOP and REFP alike when the strobe starts, but TOP reached its bank bottom plates through minimum switches, so for the first nanoseconds TOP was softer than REFP, whose plates sit on VSS. The bank switches now scale at 0.1 um a unit (8.2 um for the offset bank, 6.3 um for the rail bank to VSS), and the same bench reads 1.75 to 2.25 mV at tt.
 
+**Rail bank plate below VSS at the start of the sample phase.** In the trip bench of the schematic analog top, BRAIL fell to -0.43 V at ff, 1.98 V, -40 C with high R and C, -0.40 V at ss_cold and -0.39 V at tt, against the -0.35 V at which the switching order had to change. When DONE starts the sample phase the reference banks fall 0.6 V in about 0.1 ns through their wide pull-downs. The 0.84 um top-plate reset cannot hold TOP that fast, and the rail bank, released by PH2 and not yet on its rail gate, floated and followed TOP down. A fixed delay chain that kept the bank grounded past the edge of PH1 was tried first and failed at ss_cold, where the non-overlap is longer than the chain. The rail bank is now held at VSS by a latch that PH2 sets and a delayed PH1 clears, and the rail gate opens only once the hold is off. The latch is set by PH2 itself, because a set through the phase buffers left the rail bank floating while the reference banks rose, which lifted BRAIL to 1.99 V. In the crossing runs (`make -j3 crossings`, extracted core) BRAIL stays above -0.13 V and the offset bank's plate above -0.28 V.
+
 **Bench fault in the core check.** The first core bench saved no v(VDD), so the code sources read a zero supply and every code bit was driven low, which showed as a 305 mV trip error. The bench saves the supply now.
 
 **Crowbar current in the power-down bench.** The first power-down bench started from a DC operating point at the full supply, which put the comparator's SR latch at its metastable point (both sides at 0.77 V) and read 10.6 uA at tt. Nothing in power-down disturbs that latch, so the transient kept it there. The bench now ramps VDD from 0 V with EN low, as the macro is powered in use, and reads 1.4 nA.
+
+## Core layout
+
+**Off-grid pin tap.** A tap on a kit-cell pin at x = 0.2625 um put the contact and via vertices off the 5 nm grid. KLayout reported off-grid errors and Magic read the via as narrower than 0.26 um. The tap is now on the grid.
+
+**met1 spacing on the bottom-plate tracks.** The first layout gave 253 errors in KLayout and 898 in Magic, because via landing pads 0.34 um tall on 0.26 um tracks at a 0.4 um pitch left 0.10 um between tracks. The pads are now 0.32 x 0.26 um along the tracks and 0.26 x 0.32 um along the risers.
+
+**Contacts too near the end of the n-tap strip.** li.5 and licon.7 failed because the contacts started 0.06 um from the end of the tap. The strip was redrawn with 0.12 um of tap and 0.08 um of li beyond each contact.
+
+**Latch-up rule.** Magic's LU.2 failed because the offset-bank nfets lay more than 15 um from any substrate tap, when only the kit-cell rows had taps. A substrate tap strip now runs beside the column of switch nfets, tied to every VGND rail.
+
+**Contact off the li strip.** ct.4 failed where the mcon of the n-tap sat past the end of its li strip. The strip was lengthened.
+
+**No room for the hold latch in one row.** The six kit cells of the rail bank's hold latch need 10.1 um with their taps, and the cell column of a slice has 8.4 um. They are split between the rail and offset slices and joined by three metal 2 risers.
+
+**nor2_1 output too near its B input.** Taken on its upper leg, the output pad of nor2_1 came 0.12 um from the B input pad against 0.14 um of met1 spacing. The output is tapped on its lower leg.
 
 ## Comparator
 
