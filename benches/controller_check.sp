@@ -1,8 +1,9 @@
 Controller check
 .include ../build/controller.sp
-.param period=30.5176u
+.include clock.sp
 .param start=5u
-.param edge=3n
+.csparam period={period}
+.csparam start={start}
 
 * Use gear with tight truncation and charge tolerances, because with the defaults the steps run
 * past the edges of these femtofarad nodes and can settle a latch in its other state.
@@ -44,8 +45,6 @@ Xpgload pg 0 0 vload vload pg_load sky130_fd_sc_hd__inv_1
 set num_threads=1
 save vdd clk en tick dec run hys pg i(Vdd)
 tran 100n 511.6u
-let period = 30.5176u
-let start = 5u
 let supply = v(vdd)[0]
 let mid = supply/2
 

@@ -1,8 +1,9 @@
 Phase generator check
 .include ../netlist/phase_gen.sp
-.param period=30.5176u
+.include clock.sp
 .param start=10u
-.param edge=3n
+.csparam period={period}
+.csparam start={start}
 
 * Use gear with tight truncation and charge tolerances, because with the defaults the steps run
 * past the edges of these femtofarad nodes and can settle a latch in its other state.
@@ -51,8 +52,6 @@ Xflop4 tick flop_q3 vload 0 0 vload vload flop_q4 sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 save vdd clk run done ph1 ph2 phc tick i(Vdd) xdut.gated_clock_bar
 tran 50n 255u
-let period = 30.5176u
-let start = 10u
 let supply = v(vdd)[0]
 let low = 0.1*supply
 let high = 0.9*supply

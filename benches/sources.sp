@@ -1,6 +1,7 @@
 * Bench sources
+.include clock.sp
 
-.param vref=0.6 period=30.5176u edge=3n code=32
+.param vref=0.6 code=32
 .param clock_delay={period}
 
 * reference buffer output, settled before EN rises

@@ -130,14 +130,13 @@ def netlist_text(plan):
         "* The met3 plate sees met2, met1 and the substrate, and its larger parasitic is driven by the switches.",
         "* Wire loads come from the extracted layout, so this netlist carries none.",
     ]
-    groups = [(name, "unit of the common-centroid grid") for name, _, _ in BANKS]
-    groups += [("reference", "unit, mirrors a TOP unit"), ("dummy", "unit, edge shield for the outer units")]
-    titles = {"reference": "reference plate", "dummy": "dummy ring"}
-    for group, note in groups:
+    groups = [name for name, _, _ in BANKS] + ["reference", "dummy"]
+    titles = {"reference": "reference plate, one unit beside each TOP unit", "dummy": "dummy ring on VSS"}
+    for group in groups:
         lines += ["", f"* {titles.get(group, group + ' bank')}"]
         for (row, column), (bank, name, top, bottom) in sorted(grid.items()):
             if bank == group:
-                lines.append(f"{name} {top} {bottom} {DEVICE} $ {note}")
+                lines.append(f"{name} {top} {bottom} {DEVICE}")
     lines += ["", ".ends cap_array", ""]
     return "\n".join(lines)
 
