@@ -140,9 +140,9 @@ def draw_array(drawing):
     grid = array.unit_grid(plan)
     rows, columns = array.ROWS + 2 * array.RING, array.COLUMNS + 2 * array.RING
     order = {net: index for index, net in enumerate(BUS_NETS)}
-    tracks = {row: array.row_nets(grid, row) for row in range(rows)}
-    if max(len(nets) for nets in tracks.values()) > array.ROW_NETS:
+    if array.crowded_rows(grid):
         raise SystemExit("layout: a row needs more tracks than fit under its plates")
+    tracks = {row: array.row_nets(grid, row) for row in range(rows)}
     reaches = {}
 
     # Place every unit and note how far each row track must run

@@ -116,6 +116,11 @@ def row_nets(grid, row):
     return sorted({bottom for (line, _), (_, _, _, bottom) in grid.items() if line == row}, key=order.index)
 
 
+def crowded_rows(grid):
+    """Rows of the full grid whose bottom-plate nets need more tracks than fit under the plates."""
+    return [row for row in range(ROWS + 2 * RING) if len(row_nets(grid, row)) > ROW_NETS]
+
+
 def netlist_text(plan):
     """The cap_array subcircuit for a floor plan."""
     grid = unit_grid(plan)
@@ -215,8 +220,7 @@ def main():
     arguments = parser.parse_args()
 
     plan = floor_plan()
-    grid = unit_grid(plan)
-    crowded = [row for row in range(ROWS + 2 * RING) if len(row_nets(grid, row)) > ROW_NETS]
+    crowded = crowded_rows(unit_grid(plan))
     if crowded:
         print(f"gen_cap_array: rows {crowded} need more than {ROW_NETS} tracks", file=sys.stderr)
         return 1
