@@ -53,7 +53,7 @@ The figures below come from the two sign-off runs that `.ci/run` makes, `signoff
 | DRC (the kit's KLayout deck and Magic's full rules) and LVS of the core | 0 errors, match | 0 errors, match | | signoff/core.toml |
 | DNL, model agreement, logic bench, reset test, flow slack and routing | | not built | | |
 
-The supply current of 43.2 nA is about 2.4 pJ a conversion. The same current bench with the core's schematic (`signoff sim signoff/seventh_rail.toml current --corner tt --schematic`) reads 25.8 nA, 22.2 nA from VREF and 18.2 nA from VIN, so most of the rise comes from the extracted wiring, which every switch driver and both references charge once a conversion. The extraction puts 514 fF on the rail bank's bottom plate (256 fF of it to VSS and 191 fF to the offset bank's) and 513 fF on the offset bank's, against the 55 and 71 fF that the first cut estimated.
+The supply current of 43.2 nA is about 2.4 pJ a conversion. The same current bench with the core's schematic (`signoff sim signoff/seventh_rail.toml current --corner tt --schematic`) reads 25.8 nA, 22.2 nA from VREF and 18.2 nA from VIN, so most of the rise comes from the extracted wiring, which every switch driver and both references charge once a conversion. The extraction of `make pex` puts 514 fF on the rail bank's bottom plate (256 fF of it to VSS and 191 fF to the offset bank's) and 513 fF on the offset bank's, against the 55 and 71 fF that the first cut estimated.
 
 The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds the kT/C noise of TOP and REFP to the preamplifier's input noise integrated over its measured integration window.
 
