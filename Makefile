@@ -8,7 +8,7 @@ VDD ?= 1.8
 TEMP ?= 27
 CONFIG := signoff/seventh_rail.toml
 
-.PHONY: all setup check sim signoff clean layout drc lvs pex layout-png crossings
+.PHONY: all setup check sim signoff clean layout drc lvs pex layout-png crossings model flow datasheet
 
 all: build/controller.sp build/layout/core.gds
 
@@ -37,8 +37,32 @@ check: setup
 sim: setup all
 	$(PYTHON) tools/macro_sim.py --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 
+# Fit the real-number model at one sign-off corner (tt, ss_cold or ff_hot)
+# The fitted parameters and the 64 trip points are left in build/model/CORNER/.
+MODEL_RUN = build/model/$(CORNER)/run/spec/model/$(CORNER)
+
+model: setup all
+	rm -rf build/model/$(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)/run
+	cp $(MODEL_RUN)/parameters.json $(MODEL_RUN)/trip_points.csv $(MODEL_RUN)/model.plusargs build/model/$(CORNER)/
+
+# Place and route the controller with the stock OpenROAD flow
+flow:
+	python3 tools/flow.py
+
 signoff: setup all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+
+# Write the datasheet and its figures from the last sign-off run and the model at three corners
+# A fresh clone has neither, so the sign-off run and each missing model fit are made first.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+datasheet: setup
+	test -f build/signoff/seventh_rail/report.json || $(MAKE) signoff
+	for corner in $(MODEL_CORNERS); do \
+	    test -f build/model/$$corner/parameters.json || $(MAKE) model CORNER=$$corner || exit 1; \
+	done
+	$(PYTHON) tools/datasheet.py build/signoff/seventh_rail build/model
 
 # Draw the core and check it with the sign-off's own DRC, LVS and extraction
 CORE_GDS := build/layout/core.gds

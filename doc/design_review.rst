@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw only the requirement and the plan. They worked concrete cases through it by hand from the kit's model files and Liberty data and ran no simulation. A second review of the plan added cases C1 and C2. The first cut was then read as a whole at a design review, with a probe of one conversion of the analog top (R11 to R15), and the plan for the layout and the model was reviewed by hand (R16 to R20, and M1 to M3 in the plan). R16 and R18 concern the model, which is not built yet. Each finding below names the case that fails, its severity, the fix now in the design and the bench or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who saw only the requirement and the plan. They worked concrete cases through it by hand from the kit's model files and Liberty data and ran no simulation. A second review of the plan added cases C1 and C2. The first cut was then read as a whole at a design review, with a probe of one conversion of the analog top (R11 to R15), and the plan for the layout and the model was reviewed by hand (R16 to R20, and M1 to M3 in the plan). Each finding below names the case that fails, its severity, the fix now in the design and the bench or run that covers it. Where a covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +66,12 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - The trip, decision and DNL rows run on the schematic array, so a layout that adds 9 fF (1 Cu) between TOP and the rail bank's wiring moves the 1.4 V trip point by 22 mV without any schematic row noticing.
      - serious
      - The core is drawn and extracted, and the sign-off configuration gives it its layout, so the trip, mismatch, decision, function, current, power-down, wake and noise benches all simulate the extracted core with the comparator as schematic. The core alone is held within 3 mV of the ideal trip points by a row of its own.
-     - ``core_trip_error_drawn`` and ``code_weights`` in ``signoff/core.toml``; ``trip_error``, ``trip_error_mismatch`` and ``decision_time`` on the extracted core. The DNL row waits for the model (``signoff/pending``).
+     - ``core_trip_error_drawn`` and ``code_weights`` in ``signoff/core.toml``; ``trip_error``, ``trip_error_mismatch`` and ``decision_time`` on the extracted core. ``dnl`` and ``model_agreement`` from the model bench, whose weights come from the extracted core at each corner.
    * - C2
      - Swapping CODE3 and CODE4 between the select gates and the 8-unit and 16-unit banks moves code 8 by 76 mV. Codes 0, 32 and 63 set CODE0 to CODE4 all equal, so the transistor benches cannot see any swap among them.
      - serious
-     - The model must take its six code weights from the core, by toggling each CODE pin and measuring the step on TOP, not from the bank capacitances. The DNL row then sees a swap.
-     - Not built. Listed in ``signoff/pending`` (``model``).
+     - The model takes its six code weights from the extracted core, from the step of TOP minus REFP when one CODE pin toggles, divided by a unit measured as the fitted C_total, never from the bank capacitances. The DNL row then sees a swap.
+     - ``dnl`` at every corner (model bench) and ``dnl_mismatch`` over ten samples (weights bench). The planted fault ``swapped_bit_banks`` (CODE3 and CODE4 banks exchanged in the bank table, netlist and layout regenerated) reads 16.0 LSB of DNL in every sample of ``signoff run signoff/seventh_rail.toml``, against 0.029 LSB at most without it.
    * - R11
      - Six decks named the kit by one machine's absolute path, so a hand run failed on any machine whose kit lay elsewhere.
      - serious
@@ -102,13 +102,25 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - serious
      - ``decision_time`` is taken on the extracted core about the deck's own trip point. ``decision_polarity`` and its planted fault (an unequal input pair) stay on the comparator bench, with kit capacitors and exactly +1 and -1 mV at TOP.
      - ``decision_time`` at ss_cold; ``decision_polarity`` at every corner and the planted fault ``unequal_input_pair``.
+   * - R16
+     - A model bench that bisects the transistor trip points in every run breaks the CPU budget: three corners, ten samples and a fault's reruns of a full bisection make 16 runs and about 22 CPU minutes.
+     - serious
+     - Two benches. The weights bench measures the core's weights (one transient of 20 conversions of the extracted core) and sweeps the model, for the mismatch row and the model fault. The bench named model adds the offset term and the transistor trip points at codes 0, 32 and 63 at the three corners only, each bisected over 8 mV either side of the model's prediction in six one-conversion trials.
+     - CPU table of the README, from ``signoff run signoff/seventh_rail.toml``: the weights bench takes 23 to 28 s a run (10 runs, 4.2 minutes), the model bench 106 to 120 s a run (3 runs, 5.6 minutes).
+   * - R18
+     - The model cannot see the kickback residue of the analog top or REFP's coupling to the switched bottom plates, which together put the model against the transistors near 5.2 mV at ff_hot.
+     - serious
+     - Each weight is a step of TOP minus REFP, so REFP's coupling is in it. The comparator's offset term is taken on the analog top with the extracted core at code 21, a code that the agreement row does not use, and applied at TOP for every code.
+     - ``model_agreement`` at every corner: 0.63 mV at tt, 0.38 mV at ss_cold and 0.87 mV at ff_hot (code 63), with offset terms of 0.44, 0.24 and 0.83 mV at TOP.
    * - R19
      - A swap planted in the schematic alone cannot move a figure taken from the extracted layout.
      - serious
-     - The bank table lives in one module (``tools/banks.py``). The cap_array generator and the layout script both read it and the floor plan, so the schematic and the layout cannot disagree on which unit belongs to which bank, and LVS holds them to each other. The model fault that uses this waits for the model.
-     - LVS of the core in ``signoff/core.toml``. The weight row ``code_weights`` reads each CODE bit's weight from the extracted core.
+     - The bank table lives in one module (``tools/banks.py``). The cap_array generator and the layout script both read it and the floor plan, so the schematic and the layout cannot disagree on which unit belongs to which bank, and LVS holds them to each other. The model fault is planted in that table, and its build step regenerates the netlist and the layout.
+     - LVS of the core in ``signoff/core.toml``. The fault ``swapped_bit_banks``, caught by ``dnl_mismatch`` through the weights measured on the regenerated layout.
    * - R20
      - The suggested layout fault, one met4 crossing of a BRAIL strap, adds 0.1 to 0.2 fF and fails nothing, and the core bench probed inner nets that a layout fault cannot reach.
      - serious
      - The planted layout fault brings TOP down on metal 3 over the BRAIL bus, which adds 3.15 fF from TOP to BRAIL and 1.37 fF to BOFF in the extraction of the patched layout. Every inner net that a bench probes (BRAIL, BOFF, BHYS, B0 to B5) is labelled in the core's top cell.
      - The fault ``top_over_rail_bus`` fails ``core_trip_error_drawn`` in ``signoff/core.toml``.
+
+The first review also checked the controller's sequences by hand and found them sound: the wake count, short EN pulses and random logic state at power-up with EN low. They are now run in Icarus by a self-checking bench around the real-number model (wake at five phases of CLK, power-down, the vote in both directions, the hysteresis, EN falling inside a conversion, a code change and a slow rail ramp) and by a reset test that drives every input unknown and then EN low. ``signoff run signoff/seventh_rail.toml`` reads 0 failures (``logic_bench``) and 0 unknown outputs (``logic_reset``), and the planted fault ``logic_two_votes`` (PG toggles after two disagreeing decisions) gives 30 failures. The bench also found a fault in the model itself, which is recorded in ``doc/failures.md``. The controller goes through the stock OpenROAD flow on sky130hd with 1.76 ns of setup and 0.17 ns of hold slack at the worst of the slow and fast corners with a 5% derate, and no violation after detailed routing (``flow_setup``, ``flow_hold``, ``flow_routing``).

@@ -7,9 +7,10 @@ from pathlib import Path
 
 
 def run_times(folder):
-    """{bench: [(point, seconds)]} from the start and end stamps of each ngspice run."""
+    """{bench: [(point, seconds)]} from the start and end stamps of each deck or command run."""
     found = collections.defaultdict(list)
-    for command in sorted(Path(folder).glob("spec/*/*/run.log.cmd")):
+    commands = list(Path(folder).glob("spec/*/*/run.log.cmd")) + list(Path(folder).glob("spec/*/*/command.log.cmd"))
+    for command in sorted(commands):
         log = command.with_suffix("")
         if not log.is_file():
             raise FileNotFoundError(f"{log}: the run has no log")

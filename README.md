@@ -6,6 +6,8 @@ The comparison is made in the charge domain. The rail is sampled onto a 63-unit 
 
 The core (the capacitor array and its sampling switches) is drawn in common centroid and extracted, and every bench that includes it simulates the extracted netlist. The comparator, the phase generator and the controller are simulated as schematics.
 
+A real-number SystemVerilog model of the macro (`model/seventh_rail.sv`) carries the charge balance on TOP, the comparator's offset and noise, and the energy a conversion, and runs the controller's RTL. Its parameters are fitted to the extracted core and the analog top at each corner by the sign-off run itself. The controller goes through the stock OpenROAD flow on sky130hd. The datasheet (`doc/datasheet.md`) is generated from the last sign-off run and the model.
+
 ## Block diagram
 
     VIN --------+
@@ -51,7 +53,17 @@ The figures below come from the two sign-off runs that `.ci/run` makes, `signoff
 | Trip-point error of the core alone at codes 0, 32 and 63 (core_trip_error, and core_trip_error_drawn as a project row) | at most 25 mV, 3 mV | 0.66 mV | ff_hot | core_transfer |
 | Largest error of a CODE bit's or the hysteresis bank's weight (code_weights, project row) | at most 0.25 unit | 0.0075 unit | ff_hot | core_transfer |
 | DRC (the kit's KLayout deck and Magic's full rules) and LVS of the core | 0 errors, match | 0 errors, match | | signoff/core.toml |
-| DNL, model agreement, logic bench, reset test, flow slack and routing | | not built | | |
+| Trip-point DNL over all 64 codes, on the model (dnl) | below 0.5 LSB | 0.010 LSB | ff_hot | model |
+| DNL on the model over ten mismatch samples of the core (dnl_mismatch, project row) | below 0.5 LSB | 0.029 LSB | tt, sample 1 | weights |
+| Model against transistors on trip point, codes 0, 32 and 63 (model_agreement) | at most 5 mV | 0.87 mV | ff_hot, code 63 | model |
+| Failures of the self-checking controller bench around the model (logic_bench) | 0 | 0 | | logic |
+| Outputs left unknown after reset in Icarus (logic_reset) | 0 | 0 | | logic |
+| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 1.76 ns | slow | flow |
+| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.17 ns | fast | flow |
+| Violations after detailed routing (flow_routing) | 0 | 0 | | flow |
+| Average VDD, VREF and VIN current at every corner (idd_avg_corners and the two beside it, stretch, no limit) | | 37.0 to 56.2 nA, 39.9 to 48.4 nA, 36.9 to 42.9 nA | | current |
+
+The four planted faults are each caught in the same runs: an unequal input pair in the preamp fails decision_polarity, CODE3's and CODE4's banks exchanged in the bank table (netlist and layout regenerated) give 16.0 LSB of DNL in every mismatch sample of the weights bench, a vote counter that toggles PG after two disagreeing decisions gives 30 failures in the logic bench, and TOP routed over the rail bank's bus fails core_trip_error_drawn.
 
 The supply current of 43.2 nA is about 2.4 pJ a conversion. The same current bench with the core's schematic (`signoff sim signoff/seventh_rail.toml current --corner tt --schematic`) reads 25.8 nA, 22.2 nA from VREF and 18.2 nA from VIN, so most of the rise comes from the extracted wiring, which every switch driver and both references charge once a conversion. The extraction of `make pex` puts 514 fF on the rail bank's bottom plate (256 fF of it to VSS and 191 fF to the offset bank's) and 513 fF on the offset bank's, against the 55 and 71 fF that the first cut estimated.
 
@@ -60,6 +72,26 @@ The noise figure is an estimate from `.noise`. ngspice has no periodic noise ana
 The block benches were also run once at the crossings of process, supply, temperature and passives that the ranges allow, outside CI (`make -j3 crossings`). Every row those benches carry was met there, with the extracted core. The results are in `doc/crossings.md`.
 
 Items that are not met or not built yet are listed in `signoff/pending`, which CI prints after every run.
+
+## Model
+
+The model (`model/seventh_rail.sv`, module `seventh_rail`) has the macro's pins, with VIN and VREF as reals, and contains the controller's RTL. After each transfer it computes TOP minus REFP from the charge balance
+
+    dV = (VREF x (w_offset + w_hysteresis x (1 - HYS) + sum of w_i x CODEi) - VIN x w_rail) / C_total
+
+and DEC is high where dV lies below the comparator's offset term. It adds the noise at TOP (an estimate from `.noise`) where a noise level is given, counts the energy of every conversion, and leaves a cycle without a decision where the latch would not resolve in the low half of CLK. The phases follow the phase generator: CLK gated by RUN, the rail sampled as PH1 falls, the strobe as CLK falls, and TICK after DONE.
+
+Its parameters come from block simulations that each sign-off run makes at the same corner, on the extracted core (`tools/model_bench.py`, the benches weights and model). Each CODE bit's weight and the hysteresis bank's are the step of TOP minus REFP when that one pin toggles, divided by a measured unit (C_total fitted to all 20 conversions of the core transfer deck). The rail bank's weight comes from two conversions at two rail levels, and the offset bank carries what is left, with the core's own static offset. The comparator's offset term is the shift of the analog top's trip point at code 21 from the model's, so the kickback residue is in the model without being fitted to the codes it is compared at. The model bench then finds the transistor trip points at codes 0, 32 and 63, each bisected within 8 mV of the model's prediction in six one-conversion trials, and sweeps all 64 codes through the model by bisection. Fitted parameters are written into `build/` and never committed.
+
+| Corner | w_rail | w_offset | w_hysteresis | w_0 to w_5 | C_total | Offset at TOP | Noise at TOP (estimate) | Energy a conversion | DNL | INL | Model against transistors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 62.971 | 81.972 | 2.000 | 1.000, 2.000, 4.000, 8.002, 15.994, 32.003 | 232.9 | 0.44 mV | 186 uVrms | 2.50 pJ | 0.009 LSB | 0.006 LSB | 0.63 mV |
+| ss_cold | 62.970 | 81.963 | 2.000 | 1.000, 2.000, 4.000, 8.002, 15.995, 32.002 | 229.1 | 0.24 mV | 137 uVrms | 1.93 pJ | 0.007 LSB | 0.005 LSB | 0.38 mV |
+| ff_hot | 62.966 | 81.985 | 2.000 | 1.000, 2.000, 4.000, 8.002, 15.993, 32.003 | 237.9 | 0.83 mV | 233 uVrms | 3.35 pJ | 0.010 LSB | 0.007 LSB | 0.87 mV |
+
+Weights are in units of the fitted C_total, from the model bench of `signoff run signoff/seventh_rail.toml` on the extracted core. The energy is drawn from VDD by the analog top in one conversion, the first after RUN rises, with the DEC flop as its load. Note that the kit's MIM model gives a 2 x 2 um unit about 0.24% sigma, so the DNL over the mismatch samples stays below 0.03 LSB (`doc/failures.md`).
+
+`make model CORNER=tt` (or ss_cold, ff_hot) runs the model bench at one corner and leaves `parameters.json`, the 64 trip points (`trip_points.csv`, rising and release, with the transistor points at codes 0, 32 and 63) and the model's plusargs (`model.plusargs`) in `build/model/CORNER/`. The plusargs file sets the fitted parameters of the model in any Icarus run (`vvp IMAGE $(cat build/model/tt/model.plusargs)`).
 
 ## Layout of the core
 
@@ -105,12 +137,20 @@ The layout has make targets of its own. Each calls signoff's own checks, and the
 | `make layout-png` | the picture of the layout in `doc/figures/core_layout.png` |
 | `make crossings` | every block bench at the four crossings of `doc/crossings.md` (about 11 CPU minutes, `make -j3` runs three at a time) |
 
+The model, the controller's flow and the datasheet have targets too.
+
+| Command | What it does |
+|---|---|
+| `make model CORNER=tt` | fits the model at one sign-off corner (tt, ss_cold or ff_hot) and leaves its parameters and trip points in `build/model/CORNER/`, about 2 minutes |
+| `make flow` | runs the controller through OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd, slow and fast corners, 5% derate) into `build/flow/`, about 1 minute |
+| `make datasheet` | writes `doc/datasheet.md` and its figures from the last `make signoff` and the model at the three corners |
+
 While you work on one bench, run it at one corner and with no mismatch samples:
 
     . build/venv/bin/activate
     signoff sim signoff/seventh_rail.toml trip --corner tt --samples 0
 
-The same command runs any bench of the sign-off configuration (function, current, powerdown, wake, trip, decision, comparator, offset, noise). The other benches are run by hand in the same way, through the configuration that holds them:
+The same command runs any bench of the sign-off configuration (function, current, powerdown, wake, trip, decision, comparator, offset, noise, weights, model, logic, flow). The other benches are run by hand in the same way, through the configuration that holds them:
 
 | Bench | Command |
 |---|---|
@@ -127,6 +167,8 @@ Add `--schematic` to simulate the core's schematic instead of its layout. Every 
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 PDK under `$PDK_ROOT` (sky130A, sky130_fd_sc_hd) | device models, kit cells and their layouts |
 | yosys 0.69 with read_slang | synthesis of the controller to kit cells |
+| Icarus Verilog 13 | the model, the logic bench and the reset test |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and OpenSTA | place and route of the controller on sky130hd, and its timing at each corner |
 | KLayout 0.30 (the klayout module of the Python that `$PYTHON_EXE` names) | the layout script and its picture |
 | Magic and netgen | DRC, LVS and extraction, run by signoff |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests, installed by `make setup` |
@@ -141,8 +183,10 @@ Add `--schematic` to simulate the core's schematic instead of its layout. Every 
 | netlist/ | one hand-written SPICE subcircuit a block, and the two levels above them. cap_array.sp and array_units.sp are generated by tools/gen_cap_array.py |
 | layout/ | the layout script of the core and the script of its picture |
 | rtl/, synth/ | the controller and its yosys script |
-| benches/ | ngspice decks: the sign-off benches, the block checks phase_gen_check and controller_check, and the configuration of the crossings |
-| tools/ | the bank table, the cap_array generator, the netlist writer of the controller and the measurement scripts |
+| model/ | the real-number model of the macro |
+| flow/ | the controller's OpenROAD flow configuration, its constraints and the script that times each corner |
+| benches/ | ngspice decks: the sign-off benches, the block checks phase_gen_check and controller_check, and the configuration of the crossings; the model's sweep, the logic bench and the reset test in SystemVerilog |
+| tools/ | the bank table, the cap_array generator, the netlist writer of the controller, the model fit, the runners of the logic benches and the flow, the datasheet writer and the measurement scripts |
 | tests/ | tests of the scripts, their cases and the planted faults |
 | signoff/ | the two sign-off configurations (the macro, and the drawn core), the locked limits and the list of open items |
 | doc/ | the design review, the design failures, the crossings, the recorded sweeps and the figures |
@@ -151,20 +195,24 @@ The netlist writer (tools/netlist_to_spice.py) stands in for yosys's write_spice
 
 ## CPU time
 
-The table gives the time of each ngspice run of the two sign-off runs above, from the start and end stamps of its log (`python3 tools/cpu_table.py build/signoff/seventh_rail` and `build/signoff/core`). Every run uses one thread and the run never starts more runs than cores, so the times stand for CPU time. The run of the macro took 6.9 minutes of wall time on 8 cores (50 CPU minutes), and the run of the core 32 s.
+The table gives the time of each ngspice run and each command bench of the sign-off run of the macro, from the start and end stamps of its log (`python3 tools/cpu_table.py build/signoff/seventh_rail`), with the core's own run added. Every run uses one thread, except the flow, which runs OpenROAD on two, and the run never starts more runs than cores, so the times stand for CPU time. The run of the macro took 11.6 minutes of wall time on 8 cores (77 CPU minutes), of which its four planted faults took 127 s, and the run of the core 32 s.
 
 | Bench | Runs | Seconds a run | Total minutes |
 |---|---|---|---|
-| comparator | 3 | 4 | 0.2 |
-| current | 1 | 96 | 1.6 |
-| decision | 1 | 40 | 0.7 |
-| function | 3 | 143 to 160 | 7.5 |
-| noise | 3 | 3 | 0.1 |
-| offset | 30 | 5 to 7 | 2.7 |
-| powerdown | 2 | 13 to 14 | 0.4 |
-| trip | 13 | 82 to 102 | 20.3 |
-| wake | 3 | 273 to 405 | 16.9 |
+| comparator | 3 | 4 to 5 | 0.2 |
+| current | 3 | 109 to 133 | 6.1 |
+| decision | 1 | 53 | 0.9 |
+| flow | 1 | 63 | 1.1 |
+| function | 3 | 191 to 214 | 10.1 |
+| logic | 1 | 0.5 | 0.0 |
+| model | 3 | 106 to 120 | 5.6 |
+| noise | 3 | 2 to 3 | 0.1 |
+| offset | 30 | 5 to 8 | 2.7 |
+| powerdown | 2 | 18 | 0.6 |
+| trip | 13 | 89 to 112 | 20.8 |
+| wake | 3 | 366 to 486 | 21.2 |
+| weights | 10 | 23 to 28 | 4.2 |
 | core_transfer (signoff/core.toml) | 3 | 13 to 17 | 0.8 |
-| all | 62 | | 51.3 |
+| all | 79 | | 74.4 |
 
-The layout checks of the core took 5.3 s (DRC), 1.6 s (LVS) and 1.6 s (extraction) in the same run, from its report. The planted faults rerun the comparator bench at three corners (about 12 s) and the core's bench at three corners after redrawing the layout (about 18 s). One 32 kHz cycle of the whole macro costs about 5 s at tt, from the function bench (28 cycles in 143 s with the extracted core). One conversion of seventh_rail_analog costs about 2.5 s at tt, from the trip bench (35 one-conversion trials in 86 s).
+The layout checks of the core took 5.3 s (DRC), 1.6 s (LVS) and 1.6 s (extraction) in its run, from its report. The planted faults rerun the comparator bench at three corners, the weights bench over ten samples after regenerating the netlist and the layout, the logic bench once, and the core's bench at three corners after redrawing the layout. Other jobs shared the machine during this run, so the benches ran 25 to 40% slower than alone. One 32 kHz cycle of the whole macro costs about 5 s at tt, from the function bench (28 cycles in 143 s with the extracted core). One conversion of seventh_rail_analog costs about 2.5 s at tt, from the trip bench (35 one-conversion trials in 86 s).

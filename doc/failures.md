@@ -65,3 +65,9 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 **Yosys does not expand $PDK_ROOT.** The synthesis script names the Liberty file through $PDK_ROOT, so the Makefile substitutes it with sed before yosys reads the script.
 
 **An open output with no direction.** The unused LO pin of conb_1 had no direction in yosys's JSON. The SPICE writer takes pin directions from the kit's cell definitions and names open outputs.
+
+## Model
+
+**PH1 left low through power-down.** The model's sample phase started 2 ns after the gated clock rose and did not look at RUN again after that delay. With EN falling within those 2 ns, TICK (PH1) stayed low through the whole power-down, where the phase generator holds PH1 high. At the next wake the first gated clock edge then took no sample, the first decision used the rail sampled before power-down, and PG rose at the fourth decision instead of the third. The logic bench caught it (5 failures, EN low 1 ns after CLK rose). The model now samples only if RUN is still high after the delay, and the bench counts no failure.
+
+**A mismatch sigma read from the wrong model.** The DNL budget assumed about 1.4% sigma for a 2 x 2 um MIM unit. The MIM model of the sky130A combined models on this machine scales the area by 0.47% over the square root of the area in um2 (sw_mm_cmim = 4.7e-3), about 0.24% for one unit. Over the ten mismatch samples of the weights bench in `signoff run signoff/seventh_rail.toml` the 1-unit bank's weight spread by 0.19% and the 2-unit bank's by 0.15% (sigma), as that model predicts. The DNL over mismatch is therefore far smaller than the budget, and the trip error over mismatch comes mostly from the comparator.
