@@ -26,6 +26,7 @@ module seventh_rail (
     real noise_top         = 0.0;    // V rms at TOP, an estimate from .noise
     real energy_conversion = 0.0;    // J drawn from VDD a conversion
     real decision_delay    = 30.0;   // ns from the strobe to DONE with 1 mV at TOP
+    real latch_tau         = 3.0;    // ns of regeneration for each factor of e less input
     real metastable_top    = 1.0e-9; // V at TOP below which the latch does not resolve
     integer noise_seed     = 1;
 
@@ -77,16 +78,21 @@ module seventh_rail (
     endfunction
 
     // DEC is high when TOP falls below REFP by more than the comparator's offset, so a
-    // positive offset lowers the trip point by offset_top * ctotal / weight_rail at the rail.
+    // positive offset lowers the trip point by offset_top / rail_gain() at the rail.
     function automatic logic decide(input real rail, input real reference,
                                     input logic [5:0] code, input logic hysteresis);
         return transfer(rail, reference, code, hysteresis) < offset_top;
     endfunction
 
-    // rail where DEC changes, without noise
+    // gain from the rail to TOP, 0.3 nominal
+    function automatic real rail_gain();
+        return weight_rail / ctotal;
+    endfunction
+
+    // rail where DEC changes, without noise: the offset at TOP is referred to the rail by the gain
     function automatic real trip_point(input real reference, input logic [5:0] code,
                                        input logic hysteresis);
-        return (reference * reference_weight(code, hysteresis) - offset_top * ctotal) / weight_rail;
+        return (reference * reference_weight(code, hysteresis) / ctotal - offset_top) / rail_gain();
     endfunction
 
     // Phases. CLK is gated by RUN, the rail is sampled as PH1 falls after CLK rises, the strobe
@@ -128,8 +134,8 @@ module seventh_rail (
             energy      = energy + energy_conversion;
             conversions = conversions + 1;
             if ((top < 0.0 ? -top : top) > metastable_top) begin
-                // regenerate: each factor of e less input costs one latch time constant
-                wait_ns = decision_delay + 3.0 * $ln(1.0e-3 / (top < 0.0 ? -top : top));
+                // regenerate
+                wait_ns = decision_delay + latch_tau * $ln(1.0e-3 / (top < 0.0 ? -top : top));
                 if (wait_ns < 1.0) wait_ns = 1.0;
                 #(wait_ns);
                 if (strobe) begin

@@ -195,24 +195,24 @@ The netlist writer (tools/netlist_to_spice.py) stands in for yosys's write_spice
 
 ## CPU time
 
-The table gives the time of each ngspice run and each command bench of the sign-off run of the macro, from the start and end stamps of its log (`python3 tools/cpu_table.py build/signoff/seventh_rail`), with the core's own run added. Every run uses one thread, except the flow, which runs OpenROAD on two, and the run never starts more runs than cores, so the times stand for CPU time. The run of the macro took 11.6 minutes of wall time on 8 cores (77 CPU minutes), of which its four planted faults took 127 s, and the run of the core 32 s.
+The table gives the time of each ngspice run and each command bench of the two sign-off runs of `.ci/run`, from the start and end stamps of its log (`python3 tools/cpu_table.py build/signoff/seventh_rail` and `build/signoff/core`). Every run uses one thread, except the flow, which runs OpenROAD on two, and the run never starts more runs than cores, so the times stand for CPU time. On a clean clone of commit 4eeab02 with 8 cores, the whole of `.ci/run` took about 15 minutes: the run of the macro 12.3 minutes of wall time (79 CPU minutes, of which its three planted faults took 133 s), and the run of the core 42 s with its layout fault.
 
 | Bench | Runs | Seconds a run | Total minutes |
 |---|---|---|---|
-| comparator | 3 | 4 to 5 | 0.2 |
-| current | 3 | 109 to 133 | 6.1 |
-| decision | 1 | 53 | 0.9 |
-| flow | 1 | 63 | 1.1 |
-| function | 3 | 191 to 214 | 10.1 |
+| comparator | 3 | 4 | 0.2 |
+| current | 3 | 113 to 138 | 6.3 |
+| decision | 1 | 46 | 0.8 |
+| flow | 1 | 66 | 1.1 |
+| function | 3 | 183 to 227 | 10.3 |
 | logic | 1 | 0.5 | 0.0 |
-| model | 3 | 106 to 120 | 5.6 |
-| noise | 3 | 2 to 3 | 0.1 |
-| offset | 30 | 5 to 8 | 2.7 |
-| powerdown | 2 | 18 | 0.6 |
-| trip | 13 | 89 to 112 | 20.8 |
-| wake | 3 | 366 to 486 | 21.2 |
-| weights | 10 | 23 to 28 | 4.2 |
-| core_transfer (signoff/core.toml) | 3 | 13 to 17 | 0.8 |
-| all | 79 | | 74.4 |
+| model | 3 | 114 to 134 | 6.3 |
+| noise | 3 | 3 | 0.1 |
+| offset | 30 | 5 to 8 | 3.1 |
+| powerdown | 2 | 17 to 18 | 0.6 |
+| trip | 13 | 98 to 125 | 23.3 |
+| wake | 3 | 354 to 505 | 21.8 |
+| weights | 10 | 25 to 31 | 4.7 |
+| core_transfer (signoff/core.toml) | 3 | 13 to 16 | 0.7 |
+| all | 79 | | 79.3 |
 
-The layout checks of the core took 5.3 s (DRC), 1.6 s (LVS) and 1.6 s (extraction) in its run, from its report. The planted faults rerun the comparator bench at three corners, the weights bench over ten samples after regenerating the netlist and the layout, the logic bench once, and the core's bench at three corners after redrawing the layout. Other jobs shared the machine during this run, so the benches ran 25 to 40% slower than alone. One 32 kHz cycle of the whole macro costs about 5 s at tt, from the function bench (28 cycles in 143 s with the extracted core). One conversion of seventh_rail_analog costs about 2.5 s at tt, from the trip bench (35 one-conversion trials in 86 s).
+The layout checks of the core took 4 s (DRC), 1 s (LVS) and 1 s (extraction) in the same run, from its report. The planted faults rerun the comparator bench at three corners, the weights bench over ten samples after regenerating the netlist and the layout, the logic bench once, and the core's bench at three corners after redrawing the layout. One 32 kHz cycle of the whole macro costs about 7 s at tt, from the function bench (28 cycles in 208 s with the extracted core), and one conversion of seventh_rail_analog about 3.3 s, from the trip bench (35 one-conversion trials in 117 s). Both took about 1.4 times as long as in the CI run before the model and the flow were added, with the same decks, and the cause was not traced.
