@@ -71,7 +71,7 @@ The noise figure is an estimate from `.noise`. ngspice has no periodic noise ana
 
 The block benches were also run once at the crossings of process, supply, temperature and passives that the ranges allow, outside CI (`make -j3 crossings`). Every row those benches carry was met there, with the extracted core. The results are in `doc/crossings.md`.
 
-Items that are not met or not built yet are listed in `signoff/pending`, which CI prints after every run.
+Items that are not met or not built are listed in `signoff/pending`, which CI prints after every run. The list is empty now.
 
 ## Model
 
