@@ -347,44 +347,40 @@ module logic_bench;
         rail = to;
     endtask
 
-    // slow ramp up through the rising threshold and down through the release threshold
-    task automatic slow_ramp();
-        real    rising;
-        real    falling;
+    // ramp through one threshold: PG must move once, the expected way, within 4 conversions
+    task automatic ramp_through(input real from, input real to, input real cycles, input real crossing,
+                                input logic expected, input string what);
         integer crossed_at;
         integer rises_before;
         integer falls_before;
+        integer moved_at;
+        string  moved;
+        rises_before = rises;
+        falls_before = falls;
+        ramp(from, to, cycles, crossing, crossed_at);
+        moved_at = expected ? rise_decision : fall_decision;
+        moved    = expected ? "rose" : "fell";
+        if (rises - rises_before != expected || falls - falls_before != !expected)
+            fail($sformatf("%s: PG rose %0d and fell %0d times", what, rises - rises_before,
+                           falls - falls_before));
+        else if (moved_at - crossed_at > 4)
+            fail($sformatf("%s: PG %s %0d conversions after the rail crossed %.4f V",
+                           what, moved, moved_at - crossed_at, crossing));
+        else
+            $display("logic_bench: %s, PG %s %0d conversions after the rail crossed %.4f V",
+                     what, moved, moved_at - crossed_at, crossing);
+        expect_pg(expected, {what, ", end"});
+    endtask
+
+    // slow ramp up through the rising threshold and down through the release threshold
+    task automatic slow_ramp();
+        real rising;
+        real falling;
         rising  = rising_threshold(code);
         falling = release_threshold(code);
         settle(rising - 8.0 * LSB, 1'b0, "ramp");
-
-        rises_before = rises;
-        falls_before = falls;
-        ramp(rising - 8.0 * LSB, rising + 8.0 * LSB, 80.0, rising, crossed_at);
-        if (rises - rises_before != 1 || falls - falls_before != 0)
-            fail($sformatf("ramp up: PG rose %0d and fell %0d times", rises - rises_before,
-                           falls - falls_before));
-        else if (rise_decision - crossed_at > 4)
-            fail($sformatf("ramp up: PG rose %0d conversions after the rail crossed %.4f V",
-                           rise_decision - crossed_at, rising));
-        else
-            $display("logic_bench: ramp up, PG rose %0d conversions after the rail crossed %.4f V",
-                     rise_decision - crossed_at, rising);
-        expect_pg(1'b1, "ramp up, end");
-
-        rises_before = rises;
-        falls_before = falls;
-        ramp(rising + 8.0 * LSB, falling - 8.0 * LSB, 90.0, falling, crossed_at);
-        if (rises - rises_before != 0 || falls - falls_before != 1)
-            fail($sformatf("ramp down: PG rose %0d and fell %0d times", rises - rises_before,
-                           falls - falls_before));
-        else if (fall_decision - crossed_at > 4)
-            fail($sformatf("ramp down: PG fell %0d conversions after the rail crossed %.4f V",
-                           fall_decision - crossed_at, falling));
-        else
-            $display("logic_bench: ramp down, PG fell %0d conversions after the rail crossed %.4f V",
-                     fall_decision - crossed_at, falling);
-        expect_pg(1'b0, "ramp down, end");
+        ramp_through(rising - 8.0 * LSB, rising + 8.0 * LSB, 80.0, rising, 1'b1, "ramp up");
+        ramp_through(rising + 8.0 * LSB, falling - 8.0 * LSB, 90.0, falling, 1'b0, "ramp down");
     endtask
 
     // Sequence

@@ -123,4 +123,4 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - The planted layout fault brings TOP down on metal 3 over the BRAIL bus, which adds 3.15 fF from TOP to BRAIL and 1.37 fF to BOFF in the extraction of the patched layout. Every inner net that a bench probes (BRAIL, BOFF, BHYS, B0 to B5) is labelled in the core's top cell.
      - The fault ``top_over_rail_bus`` fails ``core_trip_error_drawn`` in ``signoff/core.toml``.
 
-The first review also checked the controller's sequences by hand and found them sound: the wake count, short EN pulses and random logic state at power-up with EN low. They are now run in Icarus by a self-checking bench around the real-number model (wake at five phases of CLK, power-down, the vote in both directions, the hysteresis, EN falling inside a conversion, a code change and a slow rail ramp) and by a reset test that drives every input unknown and then EN low. ``signoff run signoff/seventh_rail.toml`` reads 0 failures (``logic_bench``) and 0 unknown outputs (``logic_reset``), and the planted fault ``logic_two_votes`` (PG toggles after two disagreeing decisions) gives 30 failures. The bench also found a fault in the model itself, which is recorded in ``doc/failures.md``. The controller goes through the stock OpenROAD flow on sky130hd with 1.76 ns of setup and 0.17 ns of hold slack at the worst of the slow and fast corners with a 5% derate, and no violation after detailed routing (``flow_setup``, ``flow_hold``, ``flow_routing``).
+The first review also checked the controller's sequences by hand and found them sound: the wake count, short EN pulses and random logic state at power-up with EN low. They are now run in Icarus by a self-checking bench around the real-number model (wake at five phases of CLK, power-down, the vote in both directions, the hysteresis, EN falling inside a conversion, a code change and a slow rail ramp) and by a reset test that drives every input unknown and then EN low. ``signoff run signoff/seventh_rail.toml`` reads 0 failures (``logic_bench``) and 0 unknown outputs (``logic_reset``), and the planted fault ``logic_two_votes`` (PG toggles after two disagreeing decisions) gives 32 failures. The bench also found a fault in the model itself, which is recorded in ``doc/failures.md``. The controller goes through the stock OpenROAD flow on sky130hd with 1.76 ns of setup and 0.17 ns of hold slack at the worst of the slow and fast corners with a 5% derate, and no violation after detailed routing (``flow_setup``, ``flow_hold``, ``flow_routing``).

@@ -12,13 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from banks import HYSTERESIS_UNITS, OFFSET_UNITS, RAIL_UNITS, UNITS  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-NOMINAL_BITS = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
 TRANSISTOR_CODES = [0, 32, 63]
 OFFSET_CODE = 21
-SEARCH_SPAN = 0.008
-SEARCH_STEPS = 6
 MODEL_FILES = ["model/seventh_rail.sv", "rtl/controller.sv"]
 
 
@@ -32,10 +32,14 @@ def log(message):
 
 # Deck composition
 
+def subcircuits(text):
+    """Lower-case names of the subcircuits that a netlist text defines."""
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
 def provided_cells(netlist):
     """Names of the subcircuits in signoff's netlist of the bench's cells."""
-    text = Path(netlist).read_text()
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    return subcircuits(Path(netlist).read_text())
 
 
 def inline(path, cells, seen=None):
@@ -48,8 +52,7 @@ def inline(path, cells, seen=None):
         return []
     seen.add(path)
     text = path.read_text()
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-    if defined and defined & cells:
+    if subcircuits(text) & cells:
         return []
     lines = []
     for line in text.splitlines():
@@ -148,12 +151,11 @@ def fit_weights(conversions, vref):
     unit is measured, not taken from the capacitor's nominal value. Each CODE bit and the hysteresis
     bank are weighed by the step when that one pin toggles at a fixed rail, the rail bank by the
     step between two rail levels at one code, and the offset bank by the mean of what is left."""
-    nominal = {"rail": 63.0, "offset": 82.0, "hysteresis": 2.0}
     table = {(code, hys, round(rail, 6)): transfer for code, hys, rail, transfer in conversions}
 
     def charge(code, hys, rail):
-        bits = sum(NOMINAL_BITS[i] for i in range(6) if code >> i & 1)
-        return (nominal["offset"] + nominal["hysteresis"] * (1 - hys) + bits) * vref - nominal["rail"] * rail
+        bits = sum(UNITS[f"bit{i}"] for i in range(6) if code >> i & 1)
+        return (OFFSET_UNITS + HYSTERESIS_UNITS * (1 - hys) + bits) * vref - RAIL_UNITS * rail
 
     charges = np.array([charge(code, hys, rail) for code, hys, rail, _ in conversions])
     transfers = np.array([transfer for _, _, _, transfer in conversions])
@@ -272,7 +274,7 @@ def measure_weights(environment, folder, vref):
 
 
 def search_trips(environment, folder, name, centres):
-    """Transistor trip points of the analog top, each bisected within SEARCH_SPAN of a centre."""
+    """Transistor trip points of the analog top, each bisected within the deck's span of a centre."""
     if not 0 < len(centres) <= 8:
         raise BenchError("the trip deck searches one to eight thresholds")
     settings = "\n".join(f"let search_codes[{index}] = {code}\nlet search_centres[{index}] = {centres[code]:.6f}"
@@ -328,7 +330,7 @@ def write_trip_points(path, vref, rising, release, transistor):
     with open(path, "w") as table:
         table.write("code,ideal_v,model_v,model_release_v,transistor_v\n")
         for code in range(64):
-            ideal = vref * (84 + code) / 63
+            ideal = vref * (OFFSET_UNITS + HYSTERESIS_UNITS + code) / RAIL_UNITS
             measured = f"{transistor[code]:.6f}" if code in transistor else ""
             table.write(f"{code},{ideal:.6f},{rising[code]:.6f},{release[code]:.6f},{measured}\n")
 

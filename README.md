@@ -63,7 +63,7 @@ The figures below come from the two sign-off runs that `.ci/run` makes, `signoff
 | Violations after detailed routing (flow_routing) | 0 | 0 | | flow |
 | Average VDD, VREF and VIN current at every corner (idd_avg_corners and the two beside it, stretch, no limit) | | 37.0 to 56.2 nA, 39.9 to 48.4 nA, 36.9 to 42.9 nA | | current |
 
-The four planted faults are each caught in the same runs: an unequal input pair in the preamp fails decision_polarity, CODE3's and CODE4's banks exchanged in the bank table (netlist and layout regenerated) give 16.0 LSB of DNL in every mismatch sample of the weights bench, a vote counter that toggles PG after two disagreeing decisions gives 30 failures in the logic bench, and TOP routed over the rail bank's bus fails core_trip_error_drawn.
+The four planted faults are each caught in the same runs: an unequal input pair in the preamp fails decision_polarity, CODE3's and CODE4's banks exchanged in the bank table (netlist and layout regenerated) give 16.0 LSB of DNL in every mismatch sample of the weights bench, a vote counter that toggles PG after two disagreeing decisions gives 32 failures in the logic bench, and TOP routed over the rail bank's bus fails core_trip_error_drawn.
 
 The supply current of 43.2 nA is about 2.4 pJ a conversion. The same current bench with the core's schematic (`signoff sim signoff/seventh_rail.toml current --corner tt --schematic`) reads 25.8 nA, 22.2 nA from VREF and 18.2 nA from VIN, so most of the rise comes from the extracted wiring, which every switch driver and both references charge once a conversion. The extraction of `make pex` puts 514 fF on the rail bank's bottom plate (256 fF of it to VSS and 191 fF to the offset bank's) and 513 fF on the offset bank's, against the 55 and 71 fF that the first cut estimated.
 
