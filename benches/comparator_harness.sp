@@ -25,7 +25,8 @@ CwREFP refp 0 40f
 
 * compare
 XPRE top refp phc outp outn vdd 0 preamp
-XARM outp outn phc dec done vdd 0 strongarm
+* Channel A's latch is held open, so DECA follows the decision as the single DEC did.
+XARM outp outn phc vddb 0 dec dec_channel_b done vdd 0 strongarm
 
 * load DEC and DONE with their next stage
 XLOADDEC dec 0 0 vddb vddb decb sky130_fd_sc_hd__inv_1

@@ -18,14 +18,15 @@ Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 Rclk clk_source clk 1k
 Vrun run_source 0 pwl(0 0 {start+20n} 0 {start+20n+edge} {vdd} {start+5.25*period} {vdd} {start+5.25*period+edge} 0)
 Rrun run_source run 1k
+Rrunb run_source runb 1k
 Vallow allow_source 0 pwl(0 {vdd} {start+3.25*period} {vdd} {start+3.25*period+edge} 0 {start+4.25*period} 0 {start+4.25*period+edge} {vdd})
 Rallow allow_source allow 1k
 
-Xdut clk run done ph1 ph2 phc tick vdd 0 phase_gen
+Xdut clk run runb done ph1 ph2 ph1b ph2b phc sela irst selb writea writeb tick vdd 0 phase_gen
 
-* DONE stand-in, about 60 ns after PHC and still high for 60 ns after PHC falls
+* DONE stand-in, about 12 ns after PHC and still high for 12 ns after PHC falls
 Xdone1 phc 0 0 vload vload done_delay sky130_fd_sc_hd__buf_1
-Rdone done_delay done_slow 100k
+Rdone done_delay done_slow 20k
 Cdone done_slow 0 1p
 Xdone2 done_slow allow 0 0 vload vload done sky130_fd_sc_hd__and2_1
 
@@ -39,6 +40,22 @@ Xph2load1 ph2 0 0 vload vload ph2_load1 sky130_fd_sc_hd__inv_1
 Xph2load2 ph2 0 0 vload vload ph2_load2 sky130_fd_sc_hd__inv_1
 Xph2load3 ph2 0 0 vload vload ph2_load3 sky130_fd_sc_hd__inv_1
 
+Cph1b ph1b 0 30f
+Xph1bload1 ph1b 0 0 vload vload ph1b_load1 sky130_fd_sc_hd__inv_1
+Xph1bload2 ph1b 0 0 vload vload ph1b_load2 sky130_fd_sc_hd__inv_1
+Xph1bload3 ph1b 0 0 vload vload ph1b_load3 sky130_fd_sc_hd__inv_1
+Cph2b ph2b 0 30f
+Xph2bload1 ph2b 0 0 vload vload ph2b_load1 sky130_fd_sc_hd__inv_1
+Xph2bload2 ph2b 0 0 vload vload ph2b_load2 sky130_fd_sc_hd__inv_1
+Xph2bload3 ph2b 0 0 vload vload ph2b_load3 sky130_fd_sc_hd__inv_1
+
+* selector gates and decision latch gates
+Csela sela 0 8f
+Cselb selb 0 8f
+Cirst irst 0 10f
+Xwriteaload writea 0 0 vload vload writea_load sky130_fd_sc_hd__inv_1
+Xwriteblload writeb 0 0 vload vload writeb_load sky130_fd_sc_hd__inv_1
+
 * comparator load
 Cphc phc 0 20f
 
@@ -50,7 +67,7 @@ Xflop4 tick flop_q3 vload 0 0 vload vload flop_q4 sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-save vdd clk run done ph1 ph2 phc tick i(Vdd) xdut.gated_clock_bar
+save vdd clk run done ph1 ph2 ph1b ph2b phc sela irst selb writea writeb tick i(Vdd) xdut.gated_clock_bar
 tran 50n 255u
 let supply = v(vdd)[0]
 let low = 0.1*supply
@@ -73,6 +90,25 @@ let t_nov21_ns = (ph1_rise - ph2_fall)*1e9
 let t_phc_ph1_ns = (ph1_start - phc_fall)*1e9
 let t_done_ns = (done_rise - phc_rise)*1e9
 print t_nov12_ns t_nov21_ns t_phc_ph1_ns t_done_ns
+
+* second slot of the third conversion
+meas tran sela_fall when v(sela)=$&low fall=1 td=$&t1
+meas tran irst_rise when v(irst)=$&low rise=1 td=$&t1
+meas tran irst_rise_mid when v(irst)=$&mid rise=1 td=$&t1
+meas tran irst_fall when v(irst)=$&low fall=1 td=$&t1
+meas tran irst_fall_mid when v(irst)=$&mid fall=1 td=$&t1
+meas tran selb_rise when v(selb)=$&low rise=1 td=$&t1
+meas tran strobe_b when v(phc)=$&mid rise=1 td=$&irst_fall_mid
+meas tran selb_fall when v(selb)=$&low fall=1 td=$&t1
+meas tran sela_rise when v(sela)=$&low rise=1 td=$&selb_fall
+meas tran writea_max max v(writea) from=$&t1 to=$&irst_rise
+meas tran writeb_max max v(writeb) from=$&strobe_b to=$&sela_rise
+let t_sela_irst_ns = (irst_rise - sela_fall)*1e9
+let t_irst_ns = (irst_fall_mid - irst_rise_mid)*1e9
+let t_irst_selb_ns = (selb_rise - irst_fall)*1e9
+let t_wait_ns = (strobe_b - irst_fall_mid)*1e9
+let t_selb_sela_ns = (sela_rise - selb_fall)*1e9
+print t_sela_irst_ns t_irst_ns t_irst_selb_ns t_wait_ns t_selb_sela_ns writea_max writeb_max
 
 * energy of the third conversion
 let t2 = t0 - 100n
@@ -119,6 +155,14 @@ print idd_pd_na gated_clock_bar_droop_pd_v
 let lower = (v(ph1) lt v(ph2))*v(ph1) + (v(ph1) ge v(ph2))*v(ph2)
 let overlap_max_v = vecmax(lower)
 print overlap_max_v
+let lower_b = (v(ph1b) lt v(ph2b))*v(ph1b) + (v(ph1b) ge v(ph2b))*v(ph2b)
+let overlap_b_max_v = vecmax(lower_b)
+let lower_select = (v(sela) lt v(selb))*v(sela) + (v(sela) ge v(selb))*v(selb)
+let lower_reset_a = (v(sela) lt v(irst))*v(sela) + (v(sela) ge v(irst))*v(irst)
+let lower_reset_b = (v(selb) lt v(irst))*v(selb) + (v(selb) ge v(irst))*v(irst)
+let select_overlap_max_v = vecmax(lower_select)
+let reset_overlap_max_v = vecmax(lower_reset_a + lower_reset_b)
+print overlap_b_max_v select_overlap_max_v reset_overlap_max_v
 
 * count TICK rising edges, five expected
 let n = length(v(tick))

@@ -1,7 +1,7 @@
 * Bench sources
 .include clock.sp
 
-.param vref=0.6 code=32
+.param vref=0.6 code=32 codeb=16
 .param clock_delay={period}
 
 * reference buffer output, settled before EN rises
@@ -26,3 +26,17 @@ Rcode2 code2_source CODE2 1k
 Rcode3 code3_source CODE3 1k
 Rcode4 code4_source CODE4 1k
 Rcode5 code5_source CODE5 1k
+
+* channel B's threshold code, static
+Vcodeb0 codeb0_source 0 {vdd*(floor(codeb/1)%2)}
+Vcodeb1 codeb1_source 0 {vdd*(floor(codeb/2)%2)}
+Vcodeb2 codeb2_source 0 {vdd*(floor(codeb/4)%2)}
+Vcodeb3 codeb3_source 0 {vdd*(floor(codeb/8)%2)}
+Vcodeb4 codeb4_source 0 {vdd*(floor(codeb/16)%2)}
+Vcodeb5 codeb5_source 0 {vdd*(floor(codeb/32)%2)}
+Rcodeb0 codeb0_source CODEB0 1k
+Rcodeb1 codeb1_source CODEB1 1k
+Rcodeb2 codeb2_source CODEB2 1k
+Rcodeb3 codeb3_source CODEB3 1k
+Rcodeb4 codeb4_source CODEB4 1k
+Rcodeb5 codeb5_source CODEB5 1k

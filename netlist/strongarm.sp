@@ -1,5 +1,5 @@
 * StrongARM latch with SR output latch
-.subckt strongarm OUTP OUTN PHC DEC DONE VDD VSS
+.subckt strongarm OUTP OUTN PHC WRITEA WRITEB DECA DECB DONE VDD VSS
 * Every pfet that is off at rest has l = 0.25 um or more, because pfet_01v8 at l = 0.15 um leaks heavily.
 
 * invert the strobe
@@ -32,7 +32,7 @@ xbuffer_n_left latch_left_bar latch_left VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 
 xbuffer_p_right latch_right_bar latch_right VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbuffer_n_right latch_right_bar latch_right VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold DEC between strobes
+* hold the decision between strobes
 xset_p_input state latch_left_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xset_p_feedback state state_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xset_n_input state latch_left_bar set_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -42,21 +42,21 @@ xreset_p_feedback state_bar state VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 
 xreset_n_input state_bar latch_right_bar reset_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_n_feedback reset_stack state VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* drive DEC
-* DEC drives a flip-flop D pin, the agreement gate and wiring.
-xdecision_driver_p DEC state_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdecision_driver_n DEC state_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* drive the decision
+* It drives the two channel latches, the agreement gate and wiring.
+xdecision_driver_p decision state_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdecision_driver_n decision state_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* check that DEC agrees with the resolved side
-* DONE waits for this agreement, so DEC is already valid when DONE rises.
+* check that the decision agrees with the resolved side
+* DONE waits for this agreement, so the decision is already valid when DONE rises.
 * Series pfets here and in the DONE gate are twice the single width.
 xagree_left_p_state agree_left_stack state_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xagree_left_p_latch agree_left latch_left_bar agree_left_stack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xagree_left_n_state agree_left state_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xagree_left_n_latch agree_left latch_left_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xagree_right_p_decision agree_right_stack DEC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xagree_right_p_decision agree_right_stack decision VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xagree_right_p_latch agree_right latch_right_bar agree_right_stack VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xagree_right_n_decision agree_right DEC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xagree_right_n_decision agree_right decision VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xagree_right_n_latch agree_right latch_right_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * raise DONE on agreement
@@ -67,11 +67,17 @@ xdone_gate_n_right done_bar agree_right VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l
 xdone_driver_p DONE done_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the phase generator input and wiring
 xdone_driver_n DONE done_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* keep each channel's decision
+* The phase generator opens WRITEA or WRITEB only while DONE is high in that channel's slot,
+* so each output changes once a cycle and holds until its channel's next decision.
+xchannel_a_latch decision WRITEA VSS VSS VDD VDD DECA sky130_fd_sc_hd__dlxtp_1
+xchannel_b_latch decision WRITEB VSS VSS VDD VDD DECB sky130_fd_sc_hd__dlxtp_1
+
 * wire load estimates
 cinput_left_wire input_left VSS 1f
 cinput_right_wire input_right VSS 1f
 clatch_left_wire latch_left VSS 1f
 clatch_right_wire latch_right VSS 1f
-cdecision_wire DEC VSS 2f
+cdecision_wire decision VSS 2f
 cdone_wire DONE VSS 2f
 .ends strongarm

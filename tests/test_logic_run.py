@@ -92,3 +92,9 @@ def test_a_failing_bench_makes_the_run_fail(tmp_path, monkeypatch):
     project_copy(tmp_path, "module tiny;\n  initial $display(\"failures = 0\");\nendmodule\n")
     figures, errors = logic_run.run("bench", tmp_path, root=tmp_path)
     assert figures == {} and len(errors) == 1 and "did not reach" in errors[0]
+
+
+def test_the_project_benches_compile_with_the_model(tmp_path):
+    for bench, _ in logic_run.BENCHES.values():
+        image = logic_run.compile_bench(bench, tmp_path)
+        assert image.is_file()

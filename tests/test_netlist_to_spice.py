@@ -3,6 +3,7 @@
 import copy
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -73,3 +74,28 @@ def test_missing_files_fail(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert "kit netlist not found" in result.stderr
+
+
+def test_controller_ports_in_the_order_the_netlists_use(tmp_path):
+    # synthesise the controller into the test's own folder
+    # ABC hangs under a long TMPDIR, so yosys gets a short one.
+    script = (ROOT / "synth" / "controller.ys").read_text()
+    script = script.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("build/", f"{tmp_path}/")
+    (tmp_path / "controller.ys").write_text(script)
+    plain = {name: value for name, value in os.environ.items() if name != "TMPDIR"}
+    short = subprocess.run(["mktemp", "-d"], capture_output=True, text=True, env=plain, check=True).stdout.strip()
+    try:
+        result = subprocess.run(["yosys", "-q", "-s", str(tmp_path / "controller.ys")], cwd=ROOT,
+                                capture_output=True, text=True, env=dict(os.environ, TMPDIR=short))
+    finally:
+        shutil.rmtree(short, ignore_errors=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # write its SPICE and read the subcircuit line
+    spice = tmp_path / "controller.sp"
+    command = [sys.executable, str(TOOL), str(tmp_path / "controller.json"), str(spice), "--kit", str(KIT)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    subcircuit = [line for line in spice.read_text().splitlines() if line.startswith(".subckt")]
+    assert subcircuit == [".subckt controller CLK EN ENB TICK DECA DECB RUN RUNB HYS HYSB PG PGB VDD VSS"]
