@@ -90,6 +90,7 @@ module seventh_rail (
         if ($value$plusargs("attenuation_b=%f", value)) attenuation[CHANNEL_B] = value;
         if ($value$plusargs("noise_top=%f", value)) noise_top = value;
         if ($value$plusargs("decision_delay=%f", value)) decision_delay = value;
+        if ($value$plusargs("latch_tau=%f", value)) latch_tau = value;
         if ($value$plusargs("strobe_b_wait=%f", value)) strobe_b_wait = value;
         void'($value$plusargs("noise_seed=%d", noise_seed));
         if (strobe_b_wait < 200.0)

@@ -22,9 +22,10 @@ sys.path.insert(0, str(ROOT / "tools"))
 import bench_clock  # noqa: E402
 import waves  # noqa: E402
 from banks import HYSTERESIS_UNITS, OFFSET_UNITS, RAIL_UNITS, UNITS  # noqa: E402
-from function_measure import thresholds  # noqa: E402
-from wake_measure import DECISIONS  # noqa: E402
+from function_measure import read_code, thresholds  # noqa: E402
+from wake_measure import DECISIONS, case_files  # noqa: E402
 
+MACRO = "seventh_rail"
 MODEL_CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES = 64
 CODE_BITS = 6
@@ -38,6 +39,7 @@ BENCH_NETLISTS = {
     "wake": True,
     "trip": True,
     "decision": True,
+    "crosstalk": True,
     "comparator": "schematic",
     "offset": "schematic",
     "noise": "schematic",
@@ -49,15 +51,55 @@ BENCH_NETLISTS = {
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-POINTS_HEADER = ["code", "ideal_v", "model_v", "model_release_v", "transistor_v"]
-TRANSISTOR_CODES = (0, 32, 63)
-PARAMETER_KEYS = ("corner", "process", "vdd", "temp", "netlist", "vref", "weights_units", "ctotal_units",
-                  "offset_top_mv", "offset_code", "noise_top_uvrms", "energy_pj", "dnl_lsb", "inl_lsb",
-                  "trip_model_error_mv", "run")
 NANOAMPS = {"pA": 1e-3, "nA": 1.0, "uA": 1e3, "mA": 1e6}
-CURRENT_ROWS = (("idd_avg", "VDD"), ("iref_avg", "VREF"), ("irail_avg", "VIN"))
 FIGURE_SIZE = (8.0, 4.8)
 FIGURE_DPI = 100
+
+# Pins of each channel
+CHANNELS = {"A": {"rail": "VIN", "code": "CODE", "enable": "EN"},
+            "B": {"rail": "VINB", "code": "CODEB", "enable": "ENB"}}
+
+# Columns of trip_points.csv: channel A's, then channel B's where the fit holds both
+POINTS_COLUMNS = {"A": ["model_v", "model_release_v", "transistor_v"],
+                  "B": ["model_b_v", "model_b_release_v", "transistor_b_v"]}
+POINTS_HEADERS = {("A",): ["code", "ideal_v"] + POINTS_COLUMNS["A"],
+                  ("A", "B"): ["code", "ideal_v"] + POINTS_COLUMNS["A"] + POINTS_COLUMNS["B"]}
+
+# Keys of parameters.json. The fit is unusable without the first set. Any other figure
+# that the fit leaves out is shown as not in the fit.
+REQUIRED_KEYS = ("corner", "process", "vdd", "temp", "netlist", "vref", "run", "weights_units", "ctotal_units")
+CHANNEL_KEYS = {
+    "A": {"weights": "weights_units", "ctotal": "ctotal_units", "offset": "offset_top_mv", "gain": None,
+          "dnl": "dnl_a_lsb", "inl": "inl_a_lsb", "error": "trip_model_error_a_mv", "codes": "a"},
+    "B": {"weights": "weights_b_units", "ctotal": "ctotal_b_units", "offset": "offset_top_b_mv",
+          "gain": "attenuation_b", "dnl": "dnl_b_lsb", "inl": "inl_b_lsb", "error": "trip_model_error_b_mv",
+          "codes": "b"},
+}
+WORST_KEYS = {"dnl_lsb": "dnl", "inl_lsb": "inl", "trip_model_error_mv": "error"}
+# Rows of the comparator and energy table: label, key, digits, and the channel that the row needs
+SHARED_ROWS = (
+    ("Noise at the preamplifier inputs, an estimate from .noise (uVrms)", "noise_top_uvrms", 0, None),
+    ("Decision delay with 1 mV at the preamplifier (ns)", "decision_delay_ns", 2, None),
+    ("Latch regeneration time for each factor of e less input (ns)", "latch_tau_ns", 3, None),
+    ("Energy a cycle from VDD, every channel running (pJ)", "energy_pj", 3, None),
+    ("Energy a cycle from VDD, channel A alone with RUNB low (pJ)", "energy_a_pj", 3, "B"),
+    ("Energy added by channel B's slot (pJ)", "energy_b_pj", 3, "B"),
+    ("Code of the offset measurement", "offset_code", None, None),
+)
+NOT_IN_FIT = "not in the fit"
+
+# The trip points are printed to 1 uV, so the fit's own DNL, INL and model error agree
+# with the ones recomputed from trip_points.csv to within these.
+DNL_TOLERANCE = 0.005
+ERROR_TOLERANCE_MV = 0.005
+
+# Current rows by the bench figure they report, and the label of each bar
+CURRENT_FIGURES = (("current.idd_avg_ua", "VDD"), ("current.idd_enb_low_na", "VDD, ENB low"),
+                   ("current.iref_avg_na", "VREF"), ("current.irail_avg_na", "VIN"),
+                   ("current.irail_b_avg_na", "VINB"))
+
+WAKE_VECTORS = (["vdd", "vref", "clk", "en", "enb", "vin", "vinb", "pg", "pgb", "hys", "hysb", "tick"]
+                + [f"code{bit}" for bit in range(CODE_BITS)] + [f"codeb{bit}" for bit in range(CODE_BITS)])
 
 
 class DatasheetError(Exception):
@@ -74,6 +116,8 @@ def need_file(path, hint=""):
 
 
 def number(text, where):
+    if isinstance(text, bool):
+        raise DatasheetError(f"{where}: {text!r} is not a number")
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -81,6 +125,11 @@ def number(text, where):
     if not math.isfinite(value):
         raise DatasheetError(f"{where}: {text!r} is not finite")
     return value
+
+
+def stamp(path):
+    moment = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return moment.strftime("%Y-%m-%d %H:%M UTC")
 
 
 def read_report(folder):
@@ -92,10 +141,9 @@ def read_report(folder):
         name, verdict = report["name"], report["verdict"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: not a sign-off report ({error})") from None
-    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
     pending = {item["name"]: item.get("pending", item.get("text", "")) for item in items
                if item.get("status") != "pass"}
-    return {"name": name, "verdict": verdict, "date": stamp.strftime("%Y-%m-%d %H:%M UTC"),
+    return {"name": name, "verdict": verdict, "date": stamp(path),
             "pending": pending, "not_run": list(report.get("not_run", []))}
 
 
@@ -107,7 +155,7 @@ def load_toml(path):
 
 
 def read_config(path, root):
-    """Rows, corners and the core's netlist of a sign-off configuration and its includes."""
+    """Rows, corners and cells of a sign-off configuration and its includes."""
     top = load_toml(path)
     sources = []
     for include in ([top["include"]] if isinstance(top.get("include"), str) else top.get("include", [])):
@@ -123,8 +171,10 @@ def read_config(path, root):
             specs.append({**spec, "origin": origin, "bench": spec["figure"].split(".")[0]})
     if not specs or not corners:
         raise DatasheetError(f"{path}: no [[spec]] rows or no [[corner]] in the configuration")
-    core_drawn = any(cell.get("name") == "core" and "layout" in cell for cell in top.get("cell", []))
-    return {"specs": specs, "corners": corners, "core_drawn": core_drawn}
+    drawn = [cell["name"] for cell in top.get("cell", []) if "layout" in cell]
+    cells = list(top.get("library", {}).get("cells", []))
+    return {"specs": specs, "corners": corners, "core_drawn": "core" in drawn,
+            "schematic_cells": [cell for cell in cells if cell not in drawn]}
 
 
 def read_table(path):
@@ -193,8 +243,10 @@ def pick_worst(values, least, greatest):
     return where, value
 
 
+# Model fit
+
 def read_model(folder):
-    """{corner: (parameters, points)} for the model's three corners."""
+    """{corner: fit} for the model's three corners, each with its parameters, trip points, date and absent keys."""
     model = {}
     for corner in MODEL_CORNERS:
         hint = f"; run make model CORNER={corner} first"
@@ -203,43 +255,189 @@ def read_model(folder):
             parameters = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise DatasheetError(f"{path}: {error}") from None
-        missing = [key for key in PARAMETER_KEYS if key not in parameters]
+        if not isinstance(parameters, dict):
+            raise DatasheetError(f"{path}: not an object of parameters")
+        missing = [key for key in REQUIRED_KEYS if key not in parameters]
         if missing:
             raise DatasheetError(f"{path}: no {', '.join(missing)}")
         if parameters["corner"] != corner:
             raise DatasheetError(f"{path}: corner {parameters['corner']!r} in the folder of {corner}")
-        for key in PARAMETER_KEYS:
-            if key not in ("corner", "process", "netlist", "run", "weights_units"):
-                number(parameters[key], f"{path}: {key}")
-        weights = parameters["weights_units"]
-        if not isinstance(weights, dict) or set(weights) != set(UNITS):
-            raise DatasheetError(f"{path}: weights_units must name {', '.join(UNITS)}")
-        for key, value in weights.items():
-            number(value, f"{path}: weights_units.{key}")
-        model[corner] = (parameters, read_points(need_file(Path(folder) / corner / "trip_points.csv", hint)))
+        check_parameters(parameters, path)
+        points = read_points(need_file(Path(folder) / corner / "trip_points.csv", hint))
+        check_fit(parameters, points, path)
+        absent = [key for key in shown_keys(points) if key not in parameters]
+        for key in absent:
+            print(f"datasheet: {path} has no {key}")
+        model[corner] = {"parameters": parameters, "points": points, "date": stamp(path), "absent": absent}
+
+    layouts = {tuple(fit["points"]) for fit in model.values()}
+    if len(layouts) != 1:
+        raise DatasheetError(f"the model's corners disagree on the channels of trip_points.csv: {sorted(layouts)}")
     return model
 
 
+def shown_keys(channels):
+    """Keys of the figures that the model tables show for these channels."""
+    keys = [key for channel in channels for name, key in CHANNEL_KEYS[channel].items() if key and name != "codes"]
+    return keys + [key for _, key, _, needs in SHARED_ROWS if needs is None or needs in channels]
+
+
+def check_parameters(parameters, path):
+    """Fail on a figure of the fit that is not a number."""
+    for key in ("vdd", "temp", "vref"):
+        number(parameters[key], f"{path}: {key}")
+    figures = [key for channel in CHANNEL_KEYS.values() for name, key in channel.items()
+               if key and name not in ("weights", "codes")]
+    for key in figures + list(WORST_KEYS) + [key for _, key, _, _ in SHARED_ROWS]:
+        if key in parameters:
+            number(parameters[key], f"{path}: {key}")
+    for key in (channel["weights"] for channel in CHANNEL_KEYS.values() if channel["weights"] in parameters):
+        weights = parameters[key]
+        if not isinstance(weights, dict) or set(weights) != set(UNITS):
+            raise DatasheetError(f"{path}: {key} must name {', '.join(UNITS)}")
+        for bank, value in weights.items():
+            number(value, f"{path}: {key}.{bank}")
+
+
+def check_fit(parameters, points, path):
+    """Hold the fit's linearity, model error and transistor codes to its own trip points."""
+    codes = parameters.get("transistor_codes")
+    for channel, table in points.items():
+        keys = CHANNEL_KEYS[channel]
+        measured = table[~np.isnan(table[:, 4])]
+        if codes is not None:
+            listed = codes.get(keys["codes"]) if isinstance(codes, dict) else None
+            if not isinstance(listed, list) or sorted(listed) != [int(code) for code in measured[:, 0]]:
+                raise DatasheetError(f"{path}: transistor_codes of channel {channel} are {listed}, while "
+                                     f"trip_points.csv has transistor points at {[int(c) for c in measured[:, 0]]}")
+        recomputed = {"dnl": float(np.max(np.abs(dnl(table)))), "inl": float(np.max(np.abs(inl(table)))),
+                      "error": float(np.max(np.abs(measured[:, 4] - measured[:, 2]))) * 1e3}
+        for name, tolerance in (("dnl", DNL_TOLERANCE), ("inl", DNL_TOLERANCE), ("error", ERROR_TOLERANCE_MV)):
+            key = keys[name]
+            if key in parameters and abs(parameters[key] - recomputed[name]) > tolerance:
+                raise DatasheetError(f"{path}: {key} is {parameters[key]:.4f}, but trip_points.csv gives "
+                                     f"{recomputed[name]:.4f}; the two files are not of one fit")
+    for key, name in WORST_KEYS.items():
+        parts = [CHANNEL_KEYS[channel][name] for channel in points]
+        if key in parameters and all(part in parameters for part in parts):
+            worst = max(abs(parameters[part]) for part in parts)
+            if abs(abs(parameters[key]) - worst) > 1e-9:
+                raise DatasheetError(f"{path}: {key} is {parameters[key]}, not the worse of {', '.join(parts)}")
+
+
 def read_points(path):
-    """Array of (code, ideal_v, model_v, model_release_v, transistor_v), nan where no transistor point."""
-    with path.open(newline="") as handle:
+    """{channel: array of (code, ideal_v, model_v, model_release_v, transistor_v)}, nan where no transistor point."""
+    with Path(path).open(newline="") as handle:
         lines = list(csv.reader(handle))
-    if not lines or lines[0] != POINTS_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(POINTS_HEADER)}")
+    channels = next((names for names, header in POINTS_HEADERS.items() if lines and lines[0] == header), None)
+    if channels is None:
+        headers = " or ".join(",".join(header) for header in POINTS_HEADERS.values())
+        raise DatasheetError(f"{path}: the header is not {headers}")
+    header = lines[0]
     if len(lines) != CODES + 1:
         raise DatasheetError(f"{path}: {len(lines) - 1} codes, {CODES} expected")
-    points = []
+
+    points = {channel: [] for channel in channels}
     for code, line in enumerate(lines[1:]):
         where = f"{path}:{code + 2}"
-        if len(line) != len(POINTS_HEADER):
+        if len(line) != len(header):
             raise DatasheetError(f"{where}: garbled line {','.join(line)!r}")
-        if number(line[0], where) != code:
-            raise DatasheetError(f"{where}: code {line[0]} out of order")
-        if (line[4] != "") != (code in TRANSISTOR_CODES):
-            raise DatasheetError(f"{where}: transistor_v is given at codes {TRANSISTOR_CODES} only, and at each")
-        points.append([code] + [number(text, where) for text in line[1:4]]
-                      + [number(line[4], where) if line[4] else math.nan])
-    return np.array(points)
+        cells = dict(zip(header, line))
+        if number(cells["code"], where) != code:
+            raise DatasheetError(f"{where}: code {cells['code']} out of order")
+        ideal = number(cells["ideal_v"], where)
+        for channel in channels:
+            rising, release, transistor = (cells[name] for name in POINTS_COLUMNS[channel])
+            points[channel].append([code, ideal, number(rising, where), number(release, where),
+                                    number(transistor, where) if transistor else math.nan])
+    tables = {channel: np.array(rows) for channel, rows in points.items()}
+    for channel, table in tables.items():
+        if np.all(np.isnan(table[:, 4])):
+            raise DatasheetError(f"{path}: no transistor trip point of channel {channel}")
+    return tables
+
+
+def dnl(points):
+    """DNL of each step from code k - 1 to k, with the end points as the line."""
+    modelled = points[:, 2]
+    step = (modelled[-1] - modelled[0]) / (len(modelled) - 1)
+    return np.diff(modelled) / step - 1
+
+
+def inl(points):
+    """INL of each code against the line through the end points."""
+    modelled = points[:, 2]
+    step = (modelled[-1] - modelled[0]) / (len(modelled) - 1)
+    return (modelled - modelled[0]) / step - np.arange(len(modelled))
+
+
+def transistor_codes(model, channel):
+    codes = set()
+    for fit in model.values():
+        table = fit["points"][channel]
+        codes |= {int(code) for code in table[~np.isnan(table[:, 4]), 0]}
+    return sorted(codes)
+
+
+# Wake record
+
+def read_wake(folder):
+    """[(case, data)] of every case file of the wake bench, each with the vectors the datasheet reads."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such file or folder of wake cases")
+    try:
+        paths = case_files(folder)
+    except waves.WaveError as error:
+        raise DatasheetError(str(error)) from None
+    cases = []
+    for case, path in enumerate(paths, start=1):
+        try:
+            data = waves.read(path)
+            for name in WAKE_VECTORS:
+                waves.signal(data, name)
+        except waves.WaveError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        cases.append((case, data))
+    return cases
+
+
+def wake_events(data):
+    """Enable edges, rails and codes of one wake case."""
+    time = data["time"]
+    vdd = float(waves.signal(data, "vdd")[-1])
+    vref = float(np.median(waves.signal(data, "vref")))
+    events = {}
+    for channel, pins in CHANNELS.items():
+        enable = waves.signal(data, pins["enable"])
+        rises = waves.crossings(time, enable, vdd / 2, "rise")
+        if not len(rises):
+            raise DatasheetError(f"{pins['enable']} never rises in the wake case")
+        falls = waves.crossings(time, enable, vdd / 2, "fall")
+        try:
+            code = read_code(data, pins["code"].lower(), vdd)
+        except waves.WaveError as error:
+            raise DatasheetError(str(error)) from None
+        rail = float(np.median(waves.signal(data, pins["rail"])))
+        rising, release = thresholds(code, vref)
+        side = "above" if rail >= rising else "below" if rail <= release else "between"
+        events[channel] = {"rise": float(rises[0]), "fall": waves.first_after(falls, rises[0]), "code": code,
+                           "rail": rail, "side": side}
+    return events
+
+
+def pick_case(cases, period):
+    """The first case in which ENB rises half a clock period or more after EN, else the first case."""
+    described = []
+    for case, data in cases:
+        try:
+            described.append((case, data, wake_events(data)))
+        except DatasheetError as error:
+            raise DatasheetError(f"wake case {case}: {error}") from None
+    for item in described:
+        if item[2]["B"]["rise"] - item[2]["A"]["rise"] >= period / 2:
+            return item
+    return described[0]
 
 
 # Tables
@@ -344,8 +542,38 @@ def markdown_table(header, rows):
     return "\n".join(lines)
 
 
-def read_ports(readme):
-    """Port table of the README, as (port, direction, function) rows."""
+def macro_ports(netlist):
+    """Port names of the macro's subcircuit, in order."""
+    statements = []
+    for line in need_file(netlist).read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    for statement in statements:
+        words = statement.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == MACRO:
+            return [word.upper() for word in words[2:] if "=" not in word]
+    raise DatasheetError(f"{netlist}: no .subckt {MACRO}")
+
+
+def port_names(text):
+    """Pin names of a port cell such as 'VDD, VSS' or 'CODE0 to CODE5'."""
+    names = []
+    for part in text.split(","):
+        part = part.strip()
+        span = re.fullmatch(r"([A-Za-z_]+)(\d+) to \1(\d+)", part)
+        if span:
+            names += [f"{span.group(1)}{index}" for index in range(int(span.group(2)), int(span.group(3)) + 1)]
+        elif re.fullmatch(r"[A-Za-z_]\w*", part):
+            names.append(part)
+        else:
+            raise DatasheetError(f"port cell {text!r} is not a list of pins or a span 'X0 to X5'")
+    return [name.upper() for name in names]
+
+
+def read_ports(readme, netlist):
+    """Port table of the README as (port, direction, function) rows, holding each port of the macro once."""
     text = need_file(readme).read_text()
     match = re.search(r"^## Ports\n+((?:\|.*\n)+)", text, re.MULTILINE)
     if not match:
@@ -357,7 +585,79 @@ def read_ports(readme):
     rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
     if any(len(row) != 4 for row in rows) or not rows:
         raise DatasheetError(f"{readme}: garbled port table")
+
+    # Hold the table to the macro's subcircuit
+    listed = [name for row in rows for name in port_names(row[0])]
+    pins = macro_ports(netlist)
+    missing = [pin for pin in pins if pin not in listed]
+    strays = [name for name in listed if name not in pins]
+    doubled = sorted({name for name in listed if listed.count(name) > 1})
+    if missing or strays or doubled:
+        problems = []
+        if missing:
+            problems.append(f"lacks {', '.join(missing)}")
+        if strays:
+            problems.append(f"names {', '.join(strays)}, which the macro does not have")
+        if doubled:
+            problems.append(f"lists {', '.join(doubled)} twice")
+        raise DatasheetError(f"{readme}: the port table {' and '.join(problems)} (ports of {netlist.name})")
     return [(port, direction, function) for port, direction, _, function in rows]
+
+
+def weights_cells(parameters, key):
+    if key not in parameters:
+        return [NOT_IN_FIT] * 4
+    weights = parameters[key]
+    bits = ", ".join(f"{weights[f'bit{bit}']:.3f}" for bit in range(CODE_BITS))
+    return [f"{weights['rail']:.3f}", f"{weights['offset']:.3f}", f"{weights['hysteresis']:.3f}", bits]
+
+
+def figure_cell(parameters, key, digits):
+    if key not in parameters:
+        return NOT_IN_FIT
+    value = parameters[key]
+    return str(value) if digits is None else f"{float(value):.{digits}f}"
+
+
+def channel_table(model):
+    """A row for each corner and channel."""
+    header = ["Corner", "Channel", "Rail bank", "Offset bank", "Hysteresis bank", "CODE banks 0 to 5", "C_total",
+              "Offset at its plates (mV)", "Gain to the preamplifier", "DNL (LSB)", "INL (LSB)",
+              "Model against transistors (mV)", "Transistor codes"]
+    rows = []
+    for corner, fit in model.items():
+        parameters = fit["parameters"]
+        for channel, table in fit["points"].items():
+            keys = CHANNEL_KEYS[channel]
+            codes = [int(code) for code in table[~np.isnan(table[:, 4]), 0]]
+            gain = "1 (fixed in the model)" if keys["gain"] is None else figure_cell(parameters, keys["gain"], 3)
+            rows.append([corner, channel, *weights_cells(parameters, keys["weights"]),
+                         figure_cell(parameters, keys["ctotal"], 2), figure_cell(parameters, keys["offset"], 2),
+                         gain, figure_cell(parameters, keys["dnl"], 3), figure_cell(parameters, keys["inl"], 3),
+                         figure_cell(parameters, keys["error"], 2), spoken(codes)])
+    return markdown_table(header, rows)
+
+
+def shared_table(model):
+    """Comparator and energy terms and the provenance of each corner's fit."""
+    corners = list(model)
+    channels = list(next(iter(model.values()))["points"])
+    rows = [[label] + [figure_cell(model[corner]["parameters"], key, digits) for corner in corners]
+            for label, key, digits, needs in SHARED_ROWS if needs is None or needs in channels]
+    rows.append(["Netlist of the measured parameters"] + [model[corner]["parameters"]["netlist"] for corner in corners])
+    rows.append(["Fit"] + [f"`make model CORNER={corner}`, {model[corner]['date']}" for corner in corners])
+    return markdown_table(["Parameter"] + corners, rows)
+
+
+def absent_note(model):
+    keys = {}
+    for corner, fit in model.items():
+        for key in fit["absent"]:
+            keys.setdefault(key, []).append(corner)
+    if not keys:
+        return []
+    listed = [f"{key} ({', '.join(corners)})" for key, corners in keys.items()]
+    return [f"The fit does not give these figures, so their cells read \"{NOT_IN_FIT}\": {spoken(listed)}.", ""]
 
 
 # Plots
@@ -369,43 +669,45 @@ def save(figure, path):
 
 
 def plot_trip_points(model, path):
-    figure, (volts_axis, error_axis) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
-    for corner, (parameters, points) in model.items():
-        code, ideal, modelled, transistor = points[:, 0], points[:, 1], points[:, 2], points[:, 4]
-        line, = volts_axis.plot(code, modelled, label=f"{corner} model")
-        error_axis.plot(code, (modelled - ideal) * 1e3, color=line.get_color())
-        known = ~np.isnan(transistor)
-        label = f"{corner} transistors ({parameters['netlist']})"
-        volts_axis.plot(code[known], transistor[known], "o", color=line.get_color(), label=label)
-        error_axis.plot(code[known], (transistor[known] - ideal[known]) * 1e3, "o", color=line.get_color())
-    volts_axis.plot(code, ideal, "k:", linewidth=1, label="ideal")
-    volts_axis.set_ylabel("rising trip point (V)")
-    volts_axis.legend(fontsize=7, ncol=2)
-    error_axis.axhline(0, color="k", linewidth=0.5)
-    error_axis.set_ylabel("error to ideal (mV)")
-    error_axis.set_xlabel("CODE")
-    runs = ", ".join(model)
-    volts_axis.set_title(f"Trip point, model and transistors (make model CORNER={runs})", fontsize=10)
+    channels = list(next(iter(model.values()))["points"])
+    figure, axes = plt.subplots(2, len(channels), figsize=FIGURE_SIZE, sharex=True, squeeze=False)
+    for column, channel in enumerate(channels):
+        volts_axis, error_axis = axes[0, column], axes[1, column]
+        for index, (corner, fit) in enumerate(model.items()):
+            points = fit["points"][channel]
+            code, ideal, modelled, transistor = points[:, 0], points[:, 1], points[:, 2], points[:, 4]
+            color = f"C{index}"
+            volts_axis.plot(code, modelled, color=color, label=f"{corner} model")
+            error_axis.plot(code, (modelled - ideal) * 1e3, color=color)
+            known = ~np.isnan(transistor)
+            label = f"{corner} transistors ({fit['parameters']['netlist']})"
+            volts_axis.plot(code[known], transistor[known], "o", markersize=4, color=color, label=label)
+            error_axis.plot(code[known], (transistor[known] - ideal[known]) * 1e3, "o", markersize=4, color=color)
+        volts_axis.plot(code, ideal, "k:", linewidth=1, label="ideal")
+        volts_axis.set_title(f"channel {channel} ({CHANNELS[channel]['rail']})", fontsize=9)
+        error_axis.axhline(0, color="k", linewidth=0.5)
+        error_axis.set_xlabel(CHANNELS[channel]["code"])
+    axes[0, 0].set_ylabel("rising trip point (V)")
+    axes[1, 0].set_ylabel("error to ideal (mV)")
+    axes[0, 0].legend(fontsize=6, ncol=1)
+    figure.suptitle(f"Trip point, model and transistors (make model CORNER={', '.join(model)})", fontsize=10)
     figure.tight_layout()
     save(figure, path)
 
 
-def dnl(points):
-    """DNL of each step from code k - 1 to k, with the end points as the line."""
-    modelled = points[:, 2]
-    step = (modelled[-1] - modelled[0]) / (len(modelled) - 1)
-    return np.diff(modelled) / step - 1
-
-
 def plot_dnl(model, path):
-    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
-    for corner, (_, points) in model.items():
-        axis.plot(points[1:, 0], dnl(points), marker=".", label=corner)
-    axis.axhline(0, color="k", linewidth=0.5)
-    axis.set_xlabel("CODE (step from CODE - 1)")
-    axis.set_ylabel("DNL (LSB)")
-    axis.legend(fontsize=8)
-    axis.set_title(f"Trip-point DNL, model (make model CORNER={', '.join(model)})", fontsize=10)
+    channels = list(next(iter(model.values()))["points"])
+    figure, axes = plt.subplots(1, len(channels), figsize=FIGURE_SIZE, sharey=True, squeeze=False)
+    for axis, channel in zip(axes[0], channels):
+        for corner, fit in model.items():
+            points = fit["points"][channel]
+            axis.plot(points[1:, 0], dnl(points), marker=".", label=corner)
+        axis.axhline(0, color="k", linewidth=0.5)
+        axis.set_xlabel(f"{CHANNELS[channel]['code']} (step from code - 1)")
+        axis.set_title(f"channel {channel}", fontsize=9)
+    axes[0, 0].set_ylabel("DNL (LSB)")
+    axes[0, 0].legend(fontsize=8)
+    figure.suptitle(f"Trip-point DNL, model (make model CORNER={', '.join(model)})", fontsize=10)
     figure.tight_layout()
     save(figure, path)
 
@@ -419,7 +721,7 @@ def plot_trip_mismatch(samples, limit, tag, run, path):
             raise DatasheetError(f"trip_error_mismatch at {where!r} is not 'CORNER sample N'")
         numbers.append(int(match.group(2)))
         errors.append(value)
-    axis.plot(numbers, errors, "o", label=f"codes {spoken(TRANSISTOR_CODES)}")
+    axis.plot(numbers, errors, "o", label="each code, worse channel")
     if limit is not None:
         axis.axhline(limit, color="r", linestyle="--", label=f"limit {fmt(limit)} mV")
     axis.set_xticks(sorted(set(numbers)))
@@ -432,57 +734,58 @@ def plot_trip_mismatch(samples, limit, tag, run, path):
     save(figure, path)
 
 
-def currents(values):
-    """{corner: {VDD, VREF, VIN: nA}} from the current rows, at tt and at every corner where present."""
+def currents(values, specs):
+    """{corner: {label: nA}} from the rows of the current bench's figures, at every corner where present."""
+    labels = dict(CURRENT_FIGURES)
     found = {}
-    for row, pin in CURRENT_ROWS:
-        for name in (row, f"{row}_corners"):
-            for where, value, unit in values.get(name, []):
-                if unit not in NANOAMPS:
-                    raise DatasheetError(f"row {name}: unit {unit!r} is not a current")
-                found.setdefault(where, {}).setdefault(pin, value * NANOAMPS[unit])
+    for spec in specs:
+        label = labels.get(spec["figure"])
+        if label is None:
+            continue
+        for where, value, unit in values.get(spec["name"], []):
+            if unit not in NANOAMPS:
+                raise DatasheetError(f"row {spec['name']}: unit {unit!r} is not a current")
+            found.setdefault(where, {}).setdefault(label, value * NANOAMPS[unit])
     if not found:
-        raise DatasheetError("values.csv has no idd_avg, iref_avg or irail_avg row")
+        raise DatasheetError(f"values.csv has no row of {', '.join(figure for figure, _ in CURRENT_FIGURES)}")
     return found
 
 
 def plot_currents(found, tag, run, path):
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     corners = list(found)
-    width = 0.8 / len(CURRENT_ROWS)
-    for index, (_, pin) in enumerate(CURRENT_ROWS):
-        heights = [found[corner].get(pin, math.nan) for corner in corners]
-        bars = axis.bar(np.arange(len(corners)) + (index - 1) * width, heights, width, label=f"{pin} pin")
-        axis.bar_label(bars, fmt=f"%.3g", fontsize=7)
+    labels = [label for _, label in CURRENT_FIGURES if any(label in found[corner] for corner in corners)]
+    width = 0.8 / len(labels)
+    for index, label in enumerate(labels):
+        heights = [found[corner].get(label, math.nan) for corner in corners]
+        offset = (index - (len(labels) - 1) / 2) * width
+        bars = axis.bar(np.arange(len(corners)) + offset, heights, width, label=f"{label} pin" if "," not in label
+                        else label.replace(",", " pin,"))
+        axis.bar_label(bars, fmt="%.3g", fontsize=6)
     axis.set_xticks(np.arange(len(corners)), corners)
-    axis.set_xlim(-1, len(corners))
+    axis.set_xlim(-0.6, len(corners) - 0.4)
     axis.set_ylabel("average current (nA)")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     axis.set_title(f"Average current by pin, {tag} (sign-off run {run})", fontsize=10)
     figure.tight_layout()
     save(figure, path)
 
 
-def plot_wake(data, tag, run, path):
+def plot_wake(data, case, tag, run, path):
     time = data["time"] * 1e6
-    cases = [case for case in range(1, 100) if f"v(en{case})" in data or f"en{case}" in data]
-    if not cases:
-        raise DatasheetError("the wake record has no EN vector (en1, en2 and so on)")
     figure, axes = plt.subplots(3, 1, figsize=FIGURE_SIZE, sharex=True)
     axes[0].plot(time, waves.signal(data, "clk"), color="k", linewidth=0.8, label="CLK")
     axes[0].plot(time, waves.signal(data, "vdd"), color="0.5", linestyle="--", linewidth=0.8, label="VDD")
     axes[0].set_ylabel("CLK, VDD (V)")
-    axes[0].legend(fontsize=7, loc="lower right")
-    for case in cases:
-        rail = float(np.median(waves.signal(data, f"vin{case}")))
-        label = f"case {case}, rail {rail:.2f} V"
-        line, = axes[1].plot(time, waves.signal(data, f"en{case}"), linewidth=0.8, label=label)
-        axes[2].plot(time, waves.signal(data, f"pg{case}"), linewidth=0.8, color=line.get_color())
-    axes[1].set_ylabel("EN (V)")
-    axes[1].legend(fontsize=7, loc="upper left")
-    axes[2].set_ylabel("PG (V)")
+    for axis, names in ((axes[1], ("en", "enb")), (axes[2], ("pg", "pgb"))):
+        for name, style in zip(names, ("-", "--")):
+            axis.plot(time, waves.signal(data, name), linestyle=style, linewidth=0.9, label=name.upper())
+    axes[1].set_ylabel("EN, ENB (V)")
+    axes[2].set_ylabel("PG, PGB (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title(f"Wake-up at tt, {tag} (sign-off run {run})", fontsize=10)
+    for axis in axes:
+        axis.legend(fontsize=7, loc="upper left")
+    axes[0].set_title(f"Wake-up at tt, case {case}, {tag} (sign-off run {run})", fontsize=10)
     figure.tight_layout()
     save(figure, path)
 
@@ -497,26 +800,24 @@ def corner_table(corners):
     return markdown_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Passives"], rows)
 
 
-def model_table(model):
-    corners = list(model)
-
-    def line(label, key, digits=None):
-        cells = [model[corner][0][key] for corner in corners]
-        return [label] + [cell if digits is None else f"{cell:.{digits}f}" for cell in cells]
-
-    rows = [[f"Weight of the {bank} bank (units)"] + [f"{model[corner][0]['weights_units'][bank]:.3f}"
-                                                     for corner in corners] for bank in UNITS]
-    rows += [line("C_total at TOP (units)", "ctotal_units", 2),
-             line("Comparator offset referred to TOP (mV)", "offset_top_mv", 2),
-             line("Code of the offset measurement", "offset_code"),
-             line("Noise at TOP, an estimate from .noise (uVrms)", "noise_top_uvrms", 0),
-             line("Energy a decision, one conversion of the analog top from VDD (pJ)", "energy_pj", 3),
-             line(f"DNL, largest over {CODES} codes (LSB)", "dnl_lsb", 3),
-             line(f"INL, largest over {CODES} codes (LSB)", "inl_lsb", 3),
-             line(f"Model against transistors at codes {spoken(TRANSISTOR_CODES)} (mV)", "trip_model_error_mv", 2),
-             line("Netlist of the measured parameters", "netlist"),
-             ["Run"] + [f"`make model CORNER={corner}`" for corner in corners]]
-    return markdown_table(["Parameter"] + corners, rows)
+def wake_caption(case, events, period):
+    parts = []
+    for channel, pins in CHANNELS.items():
+        event = events[channel]
+        side = f"{event['side']} its rising threshold" if event["side"] != "between" else "between its thresholds"
+        text = (f"{pins['enable']} rises at {event['rise'] * 1e6:.1f} us with {pins['rail']} at "
+                f"{event['rail']:.2f} V, {side} at code {event['code']}")
+        if not math.isnan(event["fall"]):
+            text += f", and falls at {event['fall'] * 1e6:.1f} us"
+        parts.append(text)
+    later = (events["B"]["rise"] - events["A"]["rise"]) / period
+    if later >= 0.5:
+        order = f"ENB rises {later:.2f} clock periods after EN"
+    elif later <= -0.5:
+        order = f"ENB rises {-later:.2f} clock periods before EN"
+    else:
+        order = "EN and ENB rise together"
+    return f"Case {case} of the wake bench, in which {order}. {parts[0]}. {parts[1]}."
 
 
 def write_document(path, context):
@@ -532,23 +833,32 @@ def write_document(path, context):
     clock_khz = 1e-3 / context["period"]
     reference_units = OFFSET_UNITS + HYSTERESIS_UNITS
     figures = context["figures"]
+    channels = list(next(iter(model.values()))["points"])
 
-    text = [f"# seventh-rail datasheet", "",
+    text = ["# seventh-rail datasheet", "",
             f"This file and its plots in doc/figures, all but the layout picture, are generated by `make datasheet` (tools/datasheet.py) from the {run} and the model's runs. Do not edit them by hand.",
             "",
-            f"seventh-rail is a power-good macro for one output rail of a buck converter. Once a clock cycle it "
-            f"samples the rail (VIN) on a {RAIL_UNITS}-unit capacitor bank while the shared top plate (TOP) is held "
-            f"at VREF. The rail bank then falls to VSS while an offset bank of {reference_units} units and a binary "
-            f"bank of {bits[0]} to {bits[-1]} units selected by CODE rise to VREF, so the charge on TOP compares "
-            f"{RAIL_UNITS} x VIN with (N x VREF), where N = {reference_units} + CODE. A dynamic preamplifier and a "
-            f"StrongARM latch resolve the sign of TOP against a reference plate of equal capacitance, and the "
-            f"controller raises PG after {DECISIONS} agreeing decisions.",
+            "seventh-rail is a power-good macro for two output rails of a buck converter. Channel A watches VIN "
+            "against CODE and drives PG, and channel B watches VINB against CODEB and drives PGB. Each channel "
+            f"has its own core. Once a clock cycle the core samples its rail on a {RAIL_UNITS}-unit capacitor bank "
+            "while its top plate (TOP, or TOPB for channel B) is held at VREF. The rail bank then falls to VSS "
+            f"while an offset bank of {reference_units} units and a binary bank of {bits[0]} to {bits[-1]} units "
+            f"selected by the channel's code rise to VREF, so the charge on the top plate compares {RAIL_UNITS} x "
+            f"VIN with N x VREF, where N = {reference_units} + CODE.",
             "",
-            f"The rising trip point is {vref:g} V x ({reference_units} + CODE) / {RAIL_UNITS}, which runs from "
-            f"{low:.2f} V at code 0 to {high:.2f} V at code {CODES - 1} in steps of {step_mv:.2f} mV. While PG is "
-            f"high, {HYSTERESIS_UNITS} units of the offset bank stay at VSS, so the release threshold is "
-            f"{HYSTERESIS_UNITS * step_mv:.2f} mV lower. The macro draws no bias current. Every analog block is "
-            f"dynamic, so the supply current is switching charge and leakage.",
+            "Both channels share one dynamic preamplifier and StrongARM latch. An input selector connects the "
+            "preamplifier to core A for the first strobe, as CLK falls, then resets its inputs to VREF and "
+            "connects core B for a second strobe in the same low half of CLK. Each strobe is resolved against "
+            "the core's own reference plate of equal capacitance, and the controller raises a channel's flag "
+            f"after {DECISIONS} agreeing decisions of that channel.",
+            "",
+            f"The rising trip point of each channel is {vref:g} V x ({reference_units} + CODE) / {RAIL_UNITS}, "
+            f"which runs from {low:.2f} V at code 0 to {high:.2f} V at code {CODES - 1} in steps of "
+            f"{step_mv:.2f} mV. While a flag is high, {HYSTERESIS_UNITS} units of its channel's offset bank stay "
+            f"at VSS, so the release threshold is {HYSTERESIS_UNITS * step_mv:.2f} mV lower. The macro draws no "
+            "bias current. Every analog block is dynamic, so the supply current is switching charge and leakage. "
+            "With ENB low, core B stays in its sample state and the second strobe is skipped, so channel B draws "
+            "no switching charge.",
             "",
             "## Ports", "",
             markdown_table(["Port", "Direction", "Function"], context["ports"]), "",
@@ -558,17 +868,27 @@ def write_document(path, context):
                 ("Temperature", fmt(min(temps)), fmt(typical["temp"]), fmt(max(temps)), "C"),
                 ("CLK frequency", "", f"{clock_khz:.3f}", "", "kHz"),
                 ("VREF", "", f"{vref:g}", "", "V"),
-                ("VIN, monitored range of the rising trip point", f"{low:.2f}", "", f"{high:.2f}", "V")]),
+                ("VIN and VINB, monitored range of the rising trip point", f"{low:.2f}", "", f"{high:.2f}",
+                 "V")]),
             "",
             "The results below are taken at these corners:", "",
             corner_table(context["corners"]), "",
             "## Port rules", "",
             "Settle VREF before you raise EN, as the port table gives, because the first decisions after wake "
-            "use it. Hold EN low while VDD ramps, so that the controller starts from power-down. CODE may change "
-            "at any time. A change during a strobe can upset one decision, which the vote absorbs.",
+            "use it. Hold EN and ENB low while VDD ramps, so that the controller starts from power-down. EN low "
+            "powers down both channels and clears both flags.",
+            "",
+            "ENB can rise or fall at any time while EN is high, and PG is not disturbed. After ENB rises, channel "
+            "B counts only decisions made after its two-flop synchroniser on CLK has passed ENB, so PGB needs "
+            f"{DECISIONS} fresh decisions. When ENB falls, PGB falls at once, and core B stops at the next TICK, "
+            "so that it never leaves its transfer state early. PGB is also low whenever EN is low.",
+            "",
+            "CODE and CODEB may change at any time. A change during a strobe can upset one decision of that "
+            "channel, which the vote absorbs.",
             "",
             "## Electrical characteristics", "",
             f"The figures come from the {run} (configuration {report['name']}, verdict {report['verdict']}). "
+            "Where a bench runs both channels, its row gives the worse of the two. "
             f"{context['netlist_note']} A row whose bench has not run is shown as not met. Stretch rows gate "
             "nothing.",
             "",
@@ -583,32 +903,47 @@ def write_document(path, context):
         text.append("")
     if report["not_run"]:
         text += [f"These checks did not run: {spoken(report['not_run'])}.", ""]
-    corners = ", ".join(model)
-    codes = spoken(TRANSISTOR_CODES)
+
+    corners = spoken(list(model))
+    codes = {channel: spoken(transistor_codes(model, channel)) for channel in channels}
+    compared = spoken([f"channel {channel} at codes {codes[channel]}" for channel in channels])
+    if channels == ["A"]:
+        one_channel = " The fit's trip_points.csv holds channel A only, so channel B has no row and no curve."
+    else:
+        one_channel = ""
     text += ["## Model", "",
              f"The real-number model takes its parameters from block simulations at each corner "
-             f"(`make model CORNER=...` for {corners}), on the netlist that the table names. The noise at TOP "
-             "is an estimate from .noise, because ngspice has no periodic noise analysis.",
+             f"(`make model CORNER=...` for {corners}), on the netlist that the tables name, with the other "
+             "blocks as schematics. Each channel has its own bank weights, C_total and offset at its plates, in "
+             "measured units of its own core. The model carries channel A's plates to the preamplifier with a "
+             "gain of 1 and channel B's with the fitted gain of the input selector. The comparator is shared, so "
+             "its noise and latch terms are one set for both channels. The noise is an estimate from .noise, "
+             f"because ngspice has no periodic noise analysis.{one_channel}",
              "",
-             model_table(model), "",
-             "## Plots", "",
+             channel_table(model), "",
+             shared_table(model), ""]
+    text += absent_note(model)
+    text += ["## Plots", "",
              f"![Trip point against code]({figures['trip_points']})", "",
-             f"The trip point of the model at {corners}, with the transistor trip points that the model bench "
-             f"bisects at codes {codes}. The lower panel gives the error against the ideal trip point.", "",
+             f"The rising trip point of the model against code at {corners}, with the transistor trip points "
+             f"that the model bench bisects ({compared}). The lower panels give the error against the ideal "
+             "trip point.", "",
              f"![DNL against code]({figures['dnl']})", "",
-             f"The DNL of the model's rising trip point over the {CODES} codes, with the end points as the line.", "",
+             f"The DNL of the model's rising trip point over the {CODES} codes of each channel, with the end "
+             "points as the line.", "",
              f"![Trip-point error over mismatch samples]({figures['trip_mismatch']})", "",
-             f"The trip-point error at codes {codes} in each mismatch sample of the trip bench, "
-             f"{context['mismatch_tag']}, {run}.", "",
+             "The trip-point error in each mismatch sample of the trip bench, one point for each code, the "
+             f"worse of the two channels, {context['mismatch_tag']}, {run}.", "",
              f"![Average current by pin]({figures['currents']})", "",
              f"The average current of each pin, {context['current_tag']}, {run}. {context['current_note']}", "",
              f"![Wake-up]({figures['wake']})", "",
-             f"VDD, CLK, EN and PG of the wake bench at tt, {context['wake_tag']}, {run}. The cases raise EN at "
-             "different clock phases, with the rail above or below the threshold as the legend gives.", "",
+             f"VDD, CLK, both enables and both flags of the wake bench at tt, {context['wake_tag']}, {run}. "
+             f"{context['wake_caption']}", "",
              "## Layout", "",
              f"![Core layout]({figures['layout']})", "",
-             "The core (the capacitor array and its sampling switches) is drawn in common centroid. The picture "
-             "is generated by `make layout-png` from the layout that `make layout` draws.", ""]
+             "The core (the capacitor array and its sampling switches) is drawn in common centroid, and each "
+             "channel has its own instance. The picture is generated by `make layout-png` from the layout that "
+             "`make layout` draws.", ""]
     path.write_text("\n".join(text))
     print(f"datasheet: wrote {path}")
 
@@ -626,22 +961,21 @@ def generate(signoff_folder, model_folder, out, root=ROOT, config_path=None, rea
     table = read_table(signoff_folder / "spec" / "table.md")
     values = read_values(signoff_folder / "spec" / "values.csv")
     rows = characteristics(config, table, values)
-    try:
-        wake = waves.read(need_file(signoff_folder / "spec" / "wake" / "tt" / "wake.dat"))
-    except waves.WaveError as error:
-        raise DatasheetError(str(error)) from None
+    cases = read_wake(signoff_folder / "spec" / "wake" / "tt")
+    print(f"datasheet: read {len(cases)} wake cases")
 
     # Read the model and the design constants
     print(f"datasheet: reading the model in {model_folder}")
     model = read_model(model_folder)
-    vrefs = {parameters["vref"] for parameters, _ in model.values()}
+    vrefs = {fit["parameters"]["vref"] for fit in model.values()}
     if len(vrefs) != 1:
         raise DatasheetError(f"the model's corners disagree on VREF: {sorted(vrefs)}")
-    ports = read_ports(readme or root / "README.md")
+    ports = read_ports(readme or root / "README.md", root / "netlist" / f"{MACRO}.sp")
     try:
         period = bench_clock.period()
     except (OSError, ValueError) as error:
         raise DatasheetError(str(error)) from None
+    case, wake, events = pick_case(cases, period)
 
     figures_folder = out / "figures"
     layout = need_file(figures_folder / "core_layout.png", "; run make layout-png first")
@@ -649,7 +983,9 @@ def generate(signoff_folder, model_folder, out, root=ROOT, config_path=None, rea
     if "trip_error_mismatch" not in values:
         raise DatasheetError("values.csv has no trip_error_mismatch row")
     mismatch_limit = next((row["greatest"] for row in rows if row["name"] == "trip_error_mismatch"), None)
-    found = currents(values)
+    found = currents(values, config["specs"])
+    order = [corner["name"] for corner in config["corners"]]
+    found = dict(sorted(found.items(), key=lambda item: order.index(item[0]) if item[0] in order else len(order)))
 
     # Plot each figure
     run = report["date"]
@@ -661,21 +997,24 @@ def generate(signoff_folder, model_folder, out, root=ROOT, config_path=None, rea
     plot_dnl(model, paths["dnl"])
     plot_trip_mismatch(values["trip_error_mismatch"], mismatch_limit, tags["trip"], run, paths["trip_mismatch"])
     plot_currents(found, tags["current"], run, paths["currents"])
-    plot_wake(wake, tags["wake"], run, paths["wake"])
+    plot_wake(wake, case, tags["wake"], run, paths["wake"])
 
     # Write the document
     figures = {key: os.path.relpath(path, out) for key, path in paths.items()}
     figures["layout"] = os.path.relpath(layout, out)
     current_note = ("The current bench runs at tt only." if list(found) == ["tt"]
                     else "Reference and rail charge are drawn apart from the VDD current.")
+    if any("VDD, ENB low" in pins for pins in found.values()):
+        current_note += " The bars marked ENB low give the VDD current with channel B disabled."
+    others = spoken(config["schematic_cells"]) if config["schematic_cells"] else "the other cells"
+    netlist_note = (f"Every bench that includes the core simulates its extracted layout, one instance for each "
+                    f"channel, while {others} are simulated from their netlists, so the netlist column names the "
+                    "core's." if config["core_drawn"] else "Every block is simulated from its schematic.")
     context = {"report": report, "model": model, "rows": rows, "corners": config["corners"],
                "vref": vrefs.pop(), "period": period, "ports": ports,
                "figures": figures, "mismatch_tag": tags["trip"], "current_tag": tags["current"],
-               "wake_tag": tags["wake"], "current_note": current_note,
-               "netlist_note": ("Every bench that includes the core simulates its extracted layout, while the "
-                                "preamplifier, the latch, the phase generator and the controller (in kit cells) "
-                                "are simulated from their netlists, so the netlist column names the core's."
-                                if config["core_drawn"] else "Every block is simulated from its schematic.")}
+               "wake_tag": tags["wake"], "current_note": current_note, "netlist_note": netlist_note,
+               "wake_caption": wake_caption(case, events, period)}
     write_document(out / "datasheet.md", context)
 
 

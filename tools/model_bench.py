@@ -17,9 +17,28 @@ from banks import HYSTERESIS_UNITS, OFFSET_UNITS, RAIL_UNITS, UNITS  # noqa: E40
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-TRANSISTOR_CODES = [0, 32, 63]
-OFFSET_CODE = 21
 MODEL_FILES = ["model/seventh_rail.sv", "rtl/controller.sv"]
+CHANNELS = ("a", "b")
+SUFFIX = {"a": "", "b": "_b"}
+
+# The offset search runs at a code that no compared point uses, on both channels at once.
+OFFSET_CODE = 21
+OFFSET_SPAN = 0.008
+OFFSET_STEPS = 6
+
+# Codes of channel A and channel B in each compared search. Each channel covers 0, 32 and 63, and
+# between them the carries 15 to 16 and 47 to 48, where no fit conversion sits.
+CHECK_PAIRS = [(0, 63), (63, 0), (32, 47), (15, 32), (16, 48)]
+
+# A compared search spans 6 mV either side of the model in four steps. A trip point outside the
+# span ends 5.6 mV from the centre, so it still reads as a miss of the 5 mV agreement.
+CHECK_SPAN = 0.006
+CHECK_STEPS = 4
+
+# Strobes with less than this left at the preamp after the offset are not used for the latch
+# terms, because the offset's own bisection uncertainty (about 35 uV at TOP) would dominate.
+LATCH_FLOOR = 100e-6
+LATCH_REFERENCE = 1e-3
 
 
 class BenchError(Exception):
@@ -99,14 +118,36 @@ def run_deck(text, folder, name):
 # Parsing
 
 FLOAT = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+TRANSFER = re.compile(rf"core_transfer: code (\d+), HYS (\d+), rail ({FLOAT}) V, "
+                      rf"TOP - REFP ({FLOAT}) mV, TOPB - REFPB ({FLOAT}) mV")
+TRIAL = re.compile(rf"model_trip: trial (\d+), codes (\d+) and (\d+), rails ({FLOAT}) and ({FLOAT}) V, "
+                   rf"DECA ({FLOAT}) DECB ({FLOAT}) V, strobe A ({FLOAT}) ns at ({FLOAT}) mV, "
+                   rf"strobe B ({FLOAT}) ns at ({FLOAT}) mV, TOPB - REFPB ({FLOAT}) mV, energy ({FLOAT}) pJ")
+UNRESOLVED = re.compile(rf"model_trip: trial (\d+), codes (\d+) and (\d+), rails ({FLOAT}) and ({FLOAT}) V, "
+                        r"DONE did not rise in both slots")
+SEARCH = re.compile(rf"model_trip: search (\d+), channel A code (\d+) trips at ({FLOAT}) V about ({FLOAT}) V, "
+                    rf"channel B code (\d+) trips at ({FLOAT}) V about ({FLOAT}) V")
+ALONE = re.compile(rf"model_trip: channel A alone, energy ({FLOAT}) pJ")
+SWEEP = re.compile(rf"(trip|trip_b) code (\d+) rising ({FLOAT}) release ({FLOAT})")
+
+
+def lines_of(text, prefix):
+    return [line.strip() for line in text.splitlines() if line.strip().startswith(prefix)]
 
 
 def parse_transfers(text):
-    """(code, hys, rail V, TOP - REFP V) of each conversion of the core transfer deck."""
-    pattern = rf"core_transfer: code (\d+), HYS (\d+), rail ({FLOAT}) V, TOP - REFP ({FLOAT}) mV"
-    rows = [(int(code), int(hys), float(rail), float(transfer) / 1000)
-            for code, hys, rail, transfer in re.findall(pattern, text)]
-    if not rows:
+    """{channel: [(code, hys, rail V, TOP - REFP V)]} of each conversion of the core transfer deck."""
+    rows = {channel: [] for channel in CHANNELS}
+    for line in lines_of(text, "core_transfer:"):
+        if "HYS" not in line and "REFP" not in line:
+            continue
+        match = TRANSFER.fullmatch(line)
+        if not match:
+            raise BenchError(f"garbled conversion line {line!r}")
+        code, hys, rail = int(match[1]), int(match[2]), float(match[3])
+        rows["a"].append((code, hys, rail, float(match[4]) / 1000))
+        rows["b"].append((code, hys, rail, float(match[5]) / 1000))
+    if not rows["a"]:
         raise BenchError("the core transfer deck printed no conversion")
     return rows
 
@@ -119,27 +160,73 @@ def parse_figure(text, name):
     return float(values[-1])
 
 
-def parse_trips(text):
-    """{code: rail V} of each search of the trip deck."""
-    pattern = rf"model_trip: code (\d+) trips at ({FLOAT}) V"
-    found = {int(code): float(value) for code, value in re.findall(pattern, text)}
-    if not found:
+def parse_trials(text):
+    """Resolved trials of the trip deck as dicts, and the number of unresolved ones."""
+    trials, unresolved = [], 0
+    for line in lines_of(text, "model_trip: trial"):
+        if UNRESOLVED.fullmatch(line):
+            unresolved += 1
+            continue
+        match = TRIAL.fullmatch(line)
+        if not match:
+            raise BenchError(f"garbled trial line {line!r}")
+        values = [float(value) for value in match.groups()]
+        trials.append({
+            "trial": int(values[0]), "codes": (int(values[1]), int(values[2])),
+            "rails": (values[3], values[4]), "decisions": (values[5], values[6]),
+            "time_ns": (values[7], values[9]),
+            "top_v": values[8] / 1000, "inputs_b_v": values[10] / 1000, "top_b_v": values[11] / 1000,
+            "energy_pj": values[12],
+        })
+    return trials, unresolved
+
+
+def parse_searches(text):
+    """[{channel: (code, trip V, centre V)}] of each search of the trip deck, in order."""
+    searches = []
+    for line in lines_of(text, "model_trip: search"):
+        match = SEARCH.fullmatch(line)
+        if not match:
+            raise BenchError(f"garbled search line {line!r}")
+        if int(match[1]) != len(searches):
+            raise BenchError(f"search {match[1]} out of order")
+        searches.append({"a": (int(match[2]), float(match[3]), float(match[4])),
+                         "b": (int(match[5]), float(match[6]), float(match[7]))})
+    if not searches:
         raise BenchError("the trip deck printed no trip point")
-    return found
+    return searches
+
+
+def parse_alone(text):
+    lines = lines_of(text, "model_trip: channel A alone")
+    if len(lines) != 1 or not ALONE.fullmatch(lines[0]):
+        raise BenchError("the trip deck gave no single energy of channel A alone")
+    return float(ALONE.fullmatch(lines[0])[1])
 
 
 def parse_sweep(text):
-    """Rising and release trip points of the 64 codes from the model sweep."""
-    pattern = rf"^trip code (\d+) rising ({FLOAT}) release ({FLOAT})$"
-    rows = re.findall(pattern, text, re.M)
-    codes = [int(row[0]) for row in rows]
-    if codes != list(range(64)):
-        raise BenchError(f"the model sweep gave {len(codes)} codes, not 0 to 63 in order")
-    rising = np.array([float(row[1]) for row in rows])
-    release = np.array([float(row[2]) for row in rows])
-    if np.any(rising <= 0) or np.any(release <= 0):
-        raise BenchError("the model sweep found no threshold for some code")
-    return rising, release
+    """{channel: (rising, release)} of the 64 codes from the model sweep."""
+    rows = {"trip": [], "trip_b": []}
+    for line in text.splitlines():
+        line = line.strip()
+        if not (line.startswith("trip code") or line.startswith("trip_b code")):
+            continue
+        match = SWEEP.fullmatch(line)
+        if not match:
+            raise BenchError(f"garbled sweep line {line!r}")
+        rows[match[1]].append((int(match[2]), float(match[3]), float(match[4])))
+    sweep = {}
+    for channel, name in (("a", "trip"), ("b", "trip_b")):
+        codes = [row[0] for row in rows[name]]
+        if codes != list(range(64)):
+            raise BenchError(f"the model sweep gave {len(codes)} codes of channel {channel.upper()}, "
+                             "not 0 to 63 in order")
+        rising = np.array([row[1] for row in rows[name]])
+        release = np.array([row[2] for row in rows[name]])
+        if np.any(rising <= 0) or np.any(release <= 0):
+            raise BenchError(f"the model sweep found no threshold for some code of channel {channel.upper()}")
+        sweep[channel] = (rising, release)
+    return sweep
 
 
 # Fit
@@ -199,16 +286,29 @@ def fit_weights(conversions, vref):
     return {key: float(value) for key, value in weights.items()}, float(ctotal)
 
 
+def reference_weight(weights, code, hys=0):
+    bits = sum(weights[f"bit{i}"] for i in range(6) if code >> i & 1)
+    return weights["offset"] + weights["hysteresis"] * (1 - hys) + bits
+
+
+def model_transfer(weights, ctotal, vref, rail, code, hys=0):
+    """The model's TOP minus REFP after the transfer."""
+    return (vref * reference_weight(weights, code, hys) - rail * weights["rail"]) / ctotal
+
+
 def model_trip(weights, ctotal, offset_top, vref, code, hys=0):
     """The model's equation for the rail where DEC changes."""
-    bits = sum(weights[f"bit{i}"] for i in range(6) if code >> i & 1)
-    reference = weights["offset"] + weights["hysteresis"] * (1 - hys) + bits
-    return (vref * reference - offset_top * ctotal) / weights["rail"]
+    return (vref * reference_weight(weights, code, hys) - offset_top * ctotal) / weights["rail"]
 
 
 def offset_from_trip(weights, ctotal, vref, code, trip):
     """Offset at TOP that puts the model's trip point of one code at a measured rail."""
     return (model_trip(weights, ctotal, 0.0, vref, code) - trip) * weights["rail"] / ctotal
+
+
+def at_span_end(trip, centre, span, steps):
+    """True where a bisection kept moving one way and ended at the last step next to its span's end."""
+    return abs(trip - centre) >= span * (1 - 2.0 ** -steps) - 2e-5
 
 
 def linearity(rising):
@@ -224,26 +324,70 @@ def linearity(rising):
     return dnl, inl
 
 
+def fit_attenuation(plates, inputs):
+    """Gain and residue of a straight line from channel B's plate difference to INP minus INN at strobe B."""
+    plates, inputs = np.asarray(plates, dtype=float), np.asarray(inputs, dtype=float)
+    if plates.size != inputs.size or plates.size < 3 or np.ptp(plates) < 1e-4:
+        raise BenchError("the trials do not span 0.1 mV at TOPB, so the attenuation cannot be fitted")
+    slope, intercept = np.polyfit(plates, inputs, 1)
+    if not 0.5 < slope <= 1.0:
+        raise BenchError(f"channel B reaches the preamp with a gain of {slope:.3f}, outside 0.5 to 1")
+    return float(slope), float(intercept)
+
+
+def fit_latch(times_ns, levels, channels):
+    """Decision delay of each strobe and the common latch_tau, in ns, from
+    t = decision_delay + latch_tau * ln(1 mV / |level|).
+
+    Strobe B resolves about 2 ns sooner than strobe A at the same level, so each strobe gets its own
+    delay and both share the regeneration time."""
+    times_ns = np.asarray(times_ns, dtype=float)
+    levels = np.abs(np.asarray(levels, dtype=float))
+    channels = np.asarray(channels)
+    used = levels >= LATCH_FLOOR
+    for channel in CHANNELS:
+        count = int(np.sum(used & (channels == channel)))
+        if count < 3:
+            raise BenchError(f"only {count} strobes of channel {channel.upper()} had "
+                             f"{LATCH_FLOOR * 1e6:.0f} uV or more at the preamp")
+    logs = np.log(LATCH_REFERENCE / levels[used])
+    if np.ptp(logs) < 1.0:
+        raise BenchError("the strobes used for the latch terms span less than a factor e of input")
+    design = np.column_stack([channels[used] == channel for channel in CHANNELS] + [logs]).astype(float)
+    solution, *_ = np.linalg.lstsq(design, times_ns[used], rcond=None)
+    tau = float(solution[-1])
+    if tau <= 0:
+        raise BenchError(f"the decision time does not grow as the input shrinks (latch_tau {tau:.3f} ns)")
+    residual = times_ns[used] - design @ solution
+    delays = {channel: float(value) for channel, value in zip(CHANNELS, solution)}
+    return delays, tau, float(np.sqrt(np.mean(residual ** 2))), int(used.sum())
+
+
 # Model sweep in Icarus
 
 def plusargs(parameters):
-    weights = parameters["weights_units"]
-    values = {
-        "weight_rail": weights["rail"],
-        "weight_offset": weights["offset"],
-        "weight_hysteresis": weights["hysteresis"],
-        "ctotal": parameters["ctotal_units"],
-        "offset_top": parameters.get("offset_top_mv", 0.0) / 1000,
-        "noise_top": parameters.get("noise_top_uvrms", 0.0) / 1e6,
-        "energy_conversion": parameters.get("energy_pj", 0.0) * 1e-12,
-    }
-    for bit in range(6):
-        values[f"weight_bit{bit}"] = weights[f"bit{bit}"]
+    values = {}
+    for channel in CHANNELS:
+        suffix = SUFFIX[channel]
+        weights = parameters[f"weights{suffix}_units"]
+        values[f"weight_rail{suffix}"] = weights["rail"]
+        values[f"weight_offset{suffix}"] = weights["offset"]
+        values[f"weight_hysteresis{suffix}"] = weights["hysteresis"]
+        for bit in range(6):
+            values[f"weight_bit{bit}{suffix}"] = weights[f"bit{bit}"]
+        values[f"ctotal{suffix}"] = parameters[f"ctotal{suffix}_units"]
+        values[f"offset_top{suffix}"] = parameters.get(f"offset_top{suffix}_mv", 0.0) / 1000
+    values["energy_conversion"] = parameters.get("energy_a_pj", 0.0) * 1e-12
+    values["energy_conversion_b"] = parameters.get("energy_b_pj", 0.0) * 1e-12
+    for name in ("attenuation_b", "decision_delay_ns", "latch_tau_ns"):
+        if name in parameters:
+            values[name.removesuffix("_ns")] = parameters[name]
+    values["noise_top"] = parameters.get("noise_top_uvrms", 0.0) / 1e6
     return [f"+{name}={value:.12g}" for name, value in values.items()]
 
 
 def sweep_model(parameters, folder):
-    """Trip points of the 64 codes, found by bisection on the model."""
+    """Trip points of the 64 codes of both channels, found by bisection on the model."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is missing")
@@ -254,7 +398,7 @@ def sweep_model(parameters, folder):
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
     arguments = plusargs(parameters)
     (Path(folder) / "model.plusargs").write_text("\n".join(arguments) + "\n")
-    log("sweeping the model over 64 codes")
+    log("sweeping the model over 64 codes of each channel")
     result = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True)
     (Path(folder) / "model_sweep.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -265,39 +409,67 @@ def sweep_model(parameters, folder):
 # Transistor runs
 
 def measure_weights(environment, folder, vref):
+    """Weights and C_total of both cores, from one run of the core transfer deck."""
     text = compose(BENCHES / "core_transfer.sp", environment["header"], environment["netlist"])
-    output = run_deck(text, folder, "weights")
-    weights, ctotal = fit_weights(parse_transfers(output), vref)
-    log("weights in units: " + ", ".join(f"{key} {value:.4f}" for key, value in weights.items())
-        + f", C_total {ctotal:.2f}")
-    return weights, ctotal
+    conversions = parse_transfers(run_deck(text, folder, "weights"))
+    fits = {}
+    for channel in CHANNELS:
+        weights, ctotal = fit_weights(conversions[channel], vref)
+        log(f"core {channel.upper()} weights in units: "
+            + ", ".join(f"{key} {value:.4f}" for key, value in weights.items()) + f", C_total {ctotal:.2f}")
+        fits[channel] = (weights, ctotal)
+    return fits
 
 
-def search_trips(environment, folder, name, centres):
-    """Transistor trip points of the analog top, each bisected within the deck's span of a centre."""
-    if not 0 < len(centres) <= 8:
-        raise BenchError("the trip deck searches one to eight thresholds")
-    settings = "\n".join(f"let search_codes[{index}] = {code}\nlet search_centres[{index}] = {centres[code]:.6f}"
-                         for index, code in enumerate(centres))
-    text = compose(BENCHES / "model_trip.sp", environment["header"], environment["netlist"], {
-        "let search_count =": f"let search_count = {len(centres)}",
-        "let search_codes[0] =": settings,
-        "let search_centres[0] =": "",
-    })
+def trip_settings(searches, energy_trial):
+    """Replacements for the trip deck's search lines."""
+    if not 0 < len(searches) <= 8:
+        raise BenchError("the trip deck runs one to eight searches")
+    settings = []
+    for index, search in enumerate(searches):
+        settings += [f"let search_codes[{index}] = {search['codes'][0]}",
+                     f"let search_codes_b[{index}] = {search['codes'][1]}",
+                     f"let search_centres[{index}] = {search['centres'][0]:.7f}",
+                     f"let search_centres_b[{index}] = {search['centres'][1]:.7f}",
+                     f"let search_spans[{index}] = {search['span']:.6f}",
+                     f"let search_steps[{index}] = {search['steps']}",
+                     f"let search_shifted[{index}] = {int(search['shifted'])}"]
+    replace = {"let search_count =": f"let search_count = {len(searches)}",
+               "let search_codes[0] =": "\n".join(settings),
+               "let energy_trial =": f"let energy_trial = {int(energy_trial)}"}
+    for key in ("search_codes_b", "search_centres", "search_centres_b", "search_spans", "search_steps",
+                "search_shifted"):
+        replace[f"let {key}[0] ="] = ""
+    return replace
+
+
+def search_trips(environment, folder, name, searches, energy_trial):
+    """Run the trip deck's searches and return its trials, searches and energy of channel A alone."""
+    text = compose(BENCHES / "model_trip.sp", environment["header"], environment["netlist"],
+                   trip_settings(searches, energy_trial))
     output = run_deck(text, folder, name)
-    trips = parse_trips(output)
-    missing = set(centres) - set(trips)
-    if missing:
-        raise BenchError(f"the trip deck found no trip point at codes {sorted(missing)}")
-    unresolved = parse_figure(output, "unresolved_trials")
-    if unresolved:
-        raise BenchError(f"{unresolved:.0f} trials of {name} left the latch unresolved")
-    return trips, parse_figure(output, "energy_pj")
+    trials, unresolved = parse_trials(output)
+    if unresolved or parse_figure(output, "unresolved_trials"):
+        raise BenchError(f"{max(unresolved, parse_figure(output, 'unresolved_trials')):.0f} trials of {name} "
+                         "left the latch unresolved")
+    expected = sum(search["steps"] for search in searches)
+    if len(trials) != expected:
+        raise BenchError(f"the trip deck printed {len(trials)} trials, not {expected}")
+    found = parse_searches(output)
+    if len(found) != len(searches):
+        raise BenchError(f"the trip deck ran {len(found)} searches, not {len(searches)}")
+    for search, result in zip(searches, found):
+        if (result["a"][0], result["b"][0]) != tuple(search["codes"]):
+            raise BenchError(f"the trip deck searched codes {result['a'][0]} and {result['b'][0]}, "
+                             f"not {search['codes']}")
+    alone = parse_alone(output) if energy_trial else None
+    return trials, found, alone
 
 
 def measure_noise(environment, folder):
     text = compose(BENCHES / "noise.sp", environment["header"], environment["netlist"])
-    return parse_figure(run_deck(text, folder, "noise"), "noise_top_mvrms")
+    output = run_deck(text, folder, "noise")
+    return parse_figure(output, "noise_top_mvrms"), parse_figure(output, "noise_rail_mvrms")
 
 
 # Bench
@@ -326,13 +498,83 @@ def describe(environment):
     }
 
 
-def write_trip_points(path, vref, rising, release, transistor):
+def write_trip_points(path, vref, sweep, transistor):
     with open(path, "w") as table:
-        table.write("code,ideal_v,model_v,model_release_v,transistor_v\n")
+        table.write("code,ideal_v,model_v,model_release_v,transistor_v,"
+                    "model_b_v,model_b_release_v,transistor_b_v\n")
         for code in range(64):
             ideal = vref * (OFFSET_UNITS + HYSTERESIS_UNITS + code) / RAIL_UNITS
-            measured = f"{transistor[code]:.6f}" if code in transistor else ""
-            table.write(f"{code},{ideal:.6f},{rising[code]:.6f},{release[code]:.6f},{measured}\n")
+            fields = [str(code), f"{ideal:.6f}"]
+            for channel in CHANNELS:
+                rising, release = sweep[channel]
+                measured = transistor[channel].get(code)
+                fields += [f"{rising[code]:.6f}", f"{release[code]:.6f}",
+                           "" if measured is None else f"{measured:.6f}"]
+            table.write(",".join(fields) + "\n")
+
+
+def worst(figures):
+    """(channel, value) of the larger magnitude, channel A on a tie."""
+    channel = max(CHANNELS, key=lambda name: (abs(figures[name]), name == "a"))
+    return channel, figures[channel]
+
+
+def check_searches(plain):
+    """Compared searches, each centred on the model's prediction without offset and shifted in the deck."""
+    return [{"codes": pair, "centres": tuple(plain[channel][code] for channel, code in zip(CHANNELS, pair)),
+             "span": CHECK_SPAN, "steps": CHECK_STEPS, "shifted": True} for pair in CHECK_PAIRS]
+
+
+def fit_model(fits, vref, trials, found, alone):
+    """Offsets, attenuation, latch terms and energies from the trip deck's output."""
+    fitted = {}
+    offset = found[0]
+    for channel in CHANNELS:
+        code, trip, centre = offset[channel]
+        if code != OFFSET_CODE:
+            raise BenchError(f"the offset search ran at code {code}, not {OFFSET_CODE}")
+        if at_span_end(trip, centre, OFFSET_SPAN, OFFSET_STEPS):
+            raise BenchError(f"channel {channel.upper()} trips at {trip:.6f} V, at the end of the offset "
+                             f"search about {centre:.6f} V")
+        weights, ctotal = fits[channel]
+        fitted[f"offset_top{SUFFIX[channel]}_mv"] = offset_from_trip(weights, ctotal, vref, code, trip) * 1000
+        log(f"channel {channel.upper()} code {code} trips at {trip:.6f} V against {centre:.6f} V without "
+            f"offset, so {fitted[f'offset_top{SUFFIX[channel]}_mv']:.3f} mV at its plates")
+
+    # Fit channel B's attenuation against the model's own TOPB minus REFPB, whose C_total was
+    # measured with a preamp on the core, so that the model's level at the preamp is right. The
+    # plates' own ratio is kept for the record.
+    weights_b, ctotal_b = fits["b"]
+    transfers_b = [model_transfer(weights_b, ctotal_b, vref, trial["rails"][1], trial["codes"][1])
+                   for trial in trials]
+    inputs_b = [trial["inputs_b_v"] for trial in trials]
+    attenuation, residue = fit_attenuation(transfers_b, inputs_b)
+    fitted["attenuation_b"] = attenuation
+    fitted["attenuation_b_plates"] = fit_attenuation([trial["top_b_v"] for trial in trials], inputs_b)[0]
+    log(f"channel B reaches the preamp with a gain of {attenuation:.4f} from the model's plates and "
+        f"{fitted['attenuation_b_plates']:.4f} from its own, with {residue * 1e6:.1f} uV of residue")
+
+    # fit the latch terms to the level that each strobe saw at the preamp beyond its threshold
+    threshold_b = attenuation * fitted["offset_top_b_mv"] / 1000 + residue
+    times, levels = [], []
+    for trial in trials:
+        times += list(trial["time_ns"])
+        levels += [trial["top_v"] - fitted["offset_top_mv"] / 1000, trial["inputs_b_v"] - threshold_b]
+    delays, tau, residual, used = fit_latch(times, levels, list(CHANNELS) * len(trials))
+    fitted["decision_delay_ns"] = delays["a"]
+    fitted["decision_delay_b_ns"] = delays["b"]
+    fitted["latch_tau_ns"] = tau
+    fitted["latch_fit_rms_ns"] = residual
+    fitted["latch_fit_strobes"] = used
+    log(f"latch terms from {used} of {len(times)} strobes: {delays['a']:.2f} ns (strobe A) and {delays['b']:.2f} ns "
+        f"(strobe B) at 1 mV, {tau:.3f} ns a factor e, {residual:.3f} ns rms residual")
+
+    # split the energy of a conversion between the channels
+    both = float(np.mean([trial["energy_pj"] for trial in trials]))
+    fitted["energy_pj"] = both
+    fitted["energy_a_pj"] = alone
+    fitted["energy_b_pj"] = both - alone
+    return fitted
 
 
 def run(mode, environment, vref=0.6):
@@ -342,60 +584,83 @@ def run(mode, environment, vref=0.6):
     parameters["vref"] = vref
     log(f"{mode} at {parameters['corner']}, seed {parameters['seed']}")
 
-    # weigh the banks of the extracted core
-    weights, ctotal = measure_weights(environment, folder, vref)
-    parameters["weights_units"] = weights
-    parameters["ctotal_units"] = ctotal
-    offset_top = 0.0
-    transistor = {}
+    # weigh the banks of both extracted cores
+    fits = measure_weights(environment, folder, vref)
+    for channel in CHANNELS:
+        parameters[f"weights{SUFFIX[channel]}_units"], parameters[f"ctotal{SUFFIX[channel]}_units"] = fits[channel]
+    transistor = {channel: {} for channel in CHANNELS}
 
     if mode == "model":
-        # find the comparator's offset term on the analog top at a code the rows do not use
-        guess = model_trip(weights, ctotal, 0.0, vref, OFFSET_CODE)
-        trips, energy_offset = search_trips(environment, folder, "offset", {OFFSET_CODE: guess})
-        offset_top = offset_from_trip(weights, ctotal, vref, OFFSET_CODE, trips[OFFSET_CODE])
-        log(f"code {OFFSET_CODE} trips at {trips[OFFSET_CODE]:.6f} V against {guess:.6f} V "
-            f"without offset, so {offset_top * 1000:.3f} mV at TOP")
-        parameters["offset_top_mv"] = offset_top * 1000
+        # search code 21 on both channels, then every compared pair about the shifted prediction
+        plain = {channel: {code: model_trip(*fits[channel], 0.0, vref, code) for code in range(64)}
+                 for channel in CHANNELS}
+        searches = [{"codes": (OFFSET_CODE, OFFSET_CODE),
+                     "centres": (plain["a"][OFFSET_CODE], plain["b"][OFFSET_CODE]),
+                     "span": OFFSET_SPAN, "steps": OFFSET_STEPS, "shifted": False}]
+        searches += check_searches(plain)
+        trials, found, alone = search_trips(environment, folder, "trip", searches, energy_trial=True)
+        parameters.update(fit_model(fits, vref, trials, found, alone))
         parameters["offset_code"] = OFFSET_CODE
+        for result in found[1:]:
+            for channel in CHANNELS:
+                code, trip, centre = result[channel]
+                transistor[channel][code] = trip
+                if at_span_end(trip, centre, CHECK_SPAN, CHECK_STEPS):
+                    log(f"channel {channel.upper()} code {code}: the trip point lies outside "
+                        f"{CHECK_SPAN * 1000:.0f} mV of {centre:.6f} V")
+        noise_top, noise_rail = measure_noise(environment, folder)
+        parameters["noise_top_uvrms"] = noise_top * 1000
+        parameters["noise_rail_mvrms"] = noise_rail
 
-        # predict the transistor trip points and search near each
-        predicted = {code: model_trip(weights, ctotal, offset_top, vref, code) for code in TRANSISTOR_CODES}
-        transistor, energy = search_trips(environment, folder, "trip", predicted)
-        parameters["energy_pj"] = (energy + energy_offset) / 2
-        parameters["noise_top_uvrms"] = measure_noise(environment, folder) * 1000
-
-    rising, release = sweep_model(parameters, folder)
-    dnl, inl = linearity(rising)
-    parameters["dnl_lsb"] = float(np.max(np.abs(dnl)))
-    parameters["inl_lsb"] = float(np.max(np.abs(inl)))
+    sweep = sweep_model(parameters, folder)
+    for channel in CHANNELS:
+        dnl, inl = linearity(sweep[channel][0])
+        parameters[f"dnl_{channel}_lsb"] = float(np.max(np.abs(dnl)))
+        parameters[f"inl_{channel}_lsb"] = float(np.max(np.abs(inl)))
+    parameters["dnl_lsb"] = worst({channel: parameters[f"dnl_{channel}_lsb"] for channel in CHANNELS})[1]
+    parameters["inl_lsb"] = worst({channel: parameters[f"inl_{channel}_lsb"] for channel in CHANNELS})[1]
     print(f"dnl_lsb = {parameters['dnl_lsb']:.6f}")
     print(f"inl_lsb = {parameters['inl_lsb']:.6f}")
-    for key, value in weights.items():
-        print(f"weight_{key}_units = {value:.6f}")
-    print(f"ctotal_units = {ctotal:.4f}")
+    print(f"dnl_b_lsb = {parameters['dnl_b_lsb']:.6f}")
+    for channel in CHANNELS:
+        suffix = SUFFIX[channel]
+        for key, value in parameters[f"weights{suffix}_units"].items():
+            print(f"weight_{key}{suffix}_units = {value:.6f}")
+        print(f"ctotal{suffix}_units = {parameters[f'ctotal{suffix}_units']:.4f}")
 
     if mode == "model":
-        errors = []
-        for code in TRANSISTOR_CODES:
-            error = (transistor[code] - rising[code]) * 1000
-            errors.append(abs(error))
-            log(f"code {code}: transistors {transistor[code]:.6f} V, model {rising[code]:.6f} V, "
-                f"{error:+.3f} mV")
-        parameters["trip_model_error_mv"] = max(errors)
+        errors = {}
+        for channel in CHANNELS:
+            rising = sweep[channel][0]
+            for code, trip in sorted(transistor[channel].items()):
+                error = (trip - rising[code]) * 1000
+                log(f"channel {channel.upper()} code {code}: transistors {trip:.6f} V, model {rising[code]:.6f} V, "
+                    f"{error:+.3f} mV")
+                errors[channel] = max(errors.get(channel, 0.0), abs(error))
+        parameters["transistor_codes"] = {channel: sorted(transistor[channel]) for channel in CHANNELS}
+        parameters["trip_model_error_a_mv"] = errors["a"]
+        parameters["trip_model_error_b_mv"] = errors["b"]
+        parameters["trip_model_error_mv"] = worst(errors)[1]
         parameters["run"] = f"signoff sim signoff/seventh_rail.toml model --corner {parameters['corner']}"
         print(f"trip_model_error_mv = {parameters['trip_model_error_mv']:.4f}")
+        print(f"trip_model_error_b_mv = {parameters['trip_model_error_b_mv']:.4f}")
         print(f"offset_top_mv = {parameters['offset_top_mv']:.4f}")
+        print(f"offset_top_b_mv = {parameters['offset_top_b_mv']:.4f}")
+        print(f"attenuation_b = {parameters['attenuation_b']:.4f}")
         print(f"noise_top_mvrms = {parameters['noise_top_uvrms'] / 1000:.4f}")
         print(f"energy_pj = {parameters['energy_pj']:.4f}")
+        print(f"energy_b_pj = {parameters['energy_b_pj']:.4f}")
+        print(f"decision_delay_ns = {parameters['decision_delay_ns']:.3f}")
+        print(f"decision_delay_b_ns = {parameters['decision_delay_b_ns']:.3f}")
+        print(f"latch_tau_ns = {parameters['latch_tau_ns']:.4f}")
 
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
-    write_trip_points(folder / "trip_points.csv", vref, rising, release, transistor)
+    write_trip_points(folder / "trip_points.csv", vref, sweep, transistor)
     log(f"wrote parameters.json and trip_points.csv in {folder}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Fit the real-number model to the extracted core.")
+    parser = argparse.ArgumentParser(description="Fit the real-number model to both extracted cores.")
     parser.add_argument("mode", choices=["weights", "model"])
     arguments = parser.parse_args(argv)
     try:

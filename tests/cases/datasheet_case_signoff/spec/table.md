@@ -8,3 +8,8 @@
 | comparator input offset at the top plate, sigma | at most 2 | 1.2 | mV | tt, sigma of 30 samples | 1.2 | 1.2 | met on the schematic |
 | trip-point DNL over all 64 codes, on the model | at most 0.5 |  | LSB |  |  |  | not measured |
 | release threshold below the rising one, at codes 0 and 32 | at least 14.29, at most 23.81 | 23 | mV | ff_hot | 16 | 23 | met on the schematic |
+| largest shift of either channel's trip point as the other channel moves | at most 1.0 | 0.45 | mV | ss_cold | 0.2 | 0.45 | met on the schematic |
+| clock cycles from the later of EN and ENB rising to PGB valid | at most 8 | 4.02 | cycles | ss_cold | 3.52 | 4.02 | met on the schematic |
+| average VDD current with ENB low | at most 47.5 | 44.1 | nA | tt | 44.1 | 44.1 | met on the schematic |
+| average VDD current with ENB low, fast and hot | at most 61.8 | 57 | nA | ff_hot | 57 | 57 | met on the schematic |
+| average VINB current, every corner | no limit | 43.5 | nA | ff_hot | 38.5 | 43.5 | measured on the schematic (stretch) |
