@@ -6,7 +6,7 @@ seventh-rail function, whole macro, channel A at code 32 and channel B at code 1
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.
 .option trtol=1
 .param code=32 codeb=16
-.csparam stop={28*period}
+.csparam stop={24.5*period}
 
 * supply
 Vdd VDD 0 {vdd}
@@ -17,14 +17,14 @@ Ren enable_source EN 1k
 Renb enable_source ENB 1k
 
 * rail A: below, above, below the release, then exactly at the rising threshold
-Vvin vin_source 0 pwl(0 1.05 {9.25*period} 1.05 {9.25*period+1u} 1.16 {15.25*period} 1.16
-+ {15.25*period+1u} 1.05 {21.25*period} 1.05 {21.25*period+1u} 1.104762 {28*period} 1.104762)
+Vvin vin_source 0 pwl(0 1.05 {8.25*period} 1.05 {8.25*period+1u} 1.16 {13.25*period} 1.16
++ {13.25*period+1u} 1.05 {18.25*period} 1.05 {18.25*period+1u} 1.104762 {24.5*period} 1.104762)
 Rvin vin_source VIN 10k
 
 * rail B, stepped at other cycles: below, above, below the release, exactly at the rising threshold, above
-Vvinb vinb_source 0 pwl(0 0.90 {6.25*period} 0.90 {6.25*period+1u} 1.00 {12.25*period} 1.00
-+ {12.25*period+1u} 0.90 {18.25*period} 0.90 {18.25*period+1u} 0.952381 {24.25*period} 0.952381
-+ {24.25*period+1u} 1.00 {28*period} 1.00)
+Vvinb vinb_source 0 pwl(0 0.90 {6.25*period} 0.90 {6.25*period+1u} 1.00 {11.25*period} 1.00
++ {11.25*period+1u} 0.90 {16.25*period} 0.90 {16.25*period+1u} 0.952381 {22.25*period} 0.952381
++ {22.25*period+1u} 1.00 {24.5*period} 1.00)
 Rvinb vinb_source VINB 10k
 
 xdut VIN VREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PG

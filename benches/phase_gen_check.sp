@@ -155,8 +155,10 @@ print idd_pd_na gated_clock_bar_droop_pd_v
 let lower = (v(ph1) lt v(ph2))*v(ph1) + (v(ph1) ge v(ph2))*v(ph2)
 let overlap_max_v = vecmax(lower)
 print overlap_max_v
+* PH1B and PH2B while RUNB is high; RUNB falls here with RUN, which the controller does only with EN
 let lower_b = (v(ph1b) lt v(ph2b))*v(ph1b) + (v(ph1b) ge v(ph2b))*v(ph2b)
-let overlap_b_max_v = vecmax(lower_b)
+let running = time lt t8
+let overlap_b_max_v = vecmax(lower_b*running)
 let lower_select = (v(sela) lt v(selb))*v(sela) + (v(sela) ge v(selb))*v(selb)
 let lower_reset_a = (v(sela) lt v(irst))*v(sela) + (v(sela) ge v(irst))*v(irst)
 let lower_reset_b = (v(selb) lt v(irst))*v(selb) + (v(selb) ge v(irst))*v(irst)

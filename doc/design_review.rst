@@ -124,3 +124,63 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - The fault ``top_over_rail_bus`` fails ``core_trip_error_drawn`` in ``signoff/core.toml``.
 
 The first review also checked the controller's sequences by hand and found them sound: the wake count, short EN pulses and random logic state at power-up with EN low. They are now run in Icarus by a self-checking bench around the real-number model (wake at five phases of CLK, power-down, the vote in both directions, the hysteresis, EN falling inside a conversion, a code change and a slow rail ramp) and by a reset test that drives every input unknown and then EN low. ``signoff run signoff/seventh_rail.toml`` reads 0 failures (``logic_bench``) and 0 unknown outputs (``logic_reset``), and the planted fault ``logic_two_votes`` (PG toggles after two disagreeing decisions) gives 32 failures. The bench also found a fault in the model itself, which is recorded in ``doc/failures.md``. The controller goes through the stock OpenROAD flow on sky130hd with 1.76 ns of setup and 0.17 ns of hold slack at the worst of the slow and fast corners with a 5% derate, and no violation after detailed routing (``flow_setup``, ``flow_hold``, ``flow_routing``).
+
+Review of the model, the logic and the drawn core
+-------------------------------------------------
+
+The signed-off one-channel macro was read again by two reviewers, one on the model, the controller's benches, the flow and the datasheet, and one on the layout and its extraction. The rows R24, R25, R28 and L1 to L6 belong to the drawn and hardened macro and are not built yet. They stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The logic bench never dropped EN in the middle of a vote. A controller that keeps its disagree count through power-down read 0 failures.
+     - serious
+     - The logic bench checks PG, PGB, HYS, HYSB and RUNB 1 ns after every TICK against a reference of the vote written in the bench from the decisions and the enables, independent of the RTL. It drops EN, and ENB for channel B, after one and after two disagreeing decisions with the flag low and high.
+     - ``logic_bench``: 0 failures. The planted fault ``logic_keeps_count`` (the count not cleared by EN) fails it.
+   * - R22
+     - ``model_agreement`` was judged only at codes where the fit is anchored.
+     - serious
+     - The model bench also compares the model with the transistors at codes 15, 16, 47 and 48, which no fit conversion sits at.
+     - ``model_agreement`` at every corner, both channels.
+   * - R23
+     - The noise bench referred TOP's noise to the rail with a typed gain of 0.288, and the model's latch terms were typed.
+     - minor
+     - The noise bench measures the gain from each rail to its plates and to the preamp's inputs in the same run. The model bench fits the decision delay and the regeneration time of the latch from the decision times of its own trials.
+     - ``noise_rail`` at every corner; the model bench.
+   * - R26
+     - Resetting the preamp inputs draws channel A's charge from VREF just before strobe B, which would move channel B's trip point by about 2.8 mV at code 63 if strobe B followed within 10 ns.
+     - serious
+     - Strobe B waits for a starved delay after IRST ends. The phase generator's check reads 425 ns at tt and 284 ns at ff, 1.98 V, -40 C with high R and C (``signoff sim benches/crossings.toml phase_gen_check``).
+     - ``crosstalk`` at every corner, with VREF through 1 kohm and 20 pF. The planted fault ``preamp_reset_unwired`` (the reset switches' gates on VSS) reads 88.8 mV at tt.
+   * - R27
+     - Channel B's counter could count stale decisions from before ENB rose, so one upset decision after ENB rose could raise PGB.
+     - serious
+     - Channel B's vote is cleared while EN or ENB is low and at every TICK while RUNB is low.
+     - ``logic_bench``: ENB rising with a stale DECB of 1 and one upset decision after it. Wake bench: ``pgb_wake_cycles``.
+   * - R29
+     - ENB falling asynchronously could stop core B in the middle of its transfer.
+     - minor
+     - RUNB falls only at a rising TICK, when both cores are in their sample state. PGB still falls at once with ENB.
+     - ``logic_bench`` (RUNB against every TICK, ENB falling in five phases of CLK). Wake bench: ENB falling between the two strobes and in the middle of the transfer, with ``pg_untouched_by_enb`` and ``pg_timing_wake``.
+   * - R30
+     - Without RUNB in the phase generator, a disabled channel still costs its strobe.
+     - minor
+     - The phase generator opens the second slot only while RUNB is high, and holds core B in its sample state while RUNB is low.
+     - ``idd_enb_low_tt``, ``idd_enb_low_ss_cold`` and ``idd_enb_low_ff_hot``.
+   * - R31
+     - The two-channel VDD budget was low.
+     - minor
+     - Budget corrected in the plan.
+     - ``idd_avg``: 0.114 uA at tt with both channels running (current bench at tt).
+   * - R32
+     - The CPU budget of the two-channel benches was not supported.
+     - minor
+     - Multi-copy decks are split into one copy a deck (the wake bench runs its four cases one after another on one macro). Each analog-top trial stops at TICK and starts its transfer with RUN, the trip bench searches all but one threshold near a predicted point, and every deck runs with ngspice's device bypass.
+     - CPU table in the README. The whole CI run is not within 150 CPU minutes; the cost is recorded in ``doc/failures.md``.

@@ -1,29 +1,31 @@
 # seventh-rail
 
-seventh-rail is a power-good macro for the output rail of a SKY130 buck converter. Once per cycle of a 32.768 kHz clock it compares the rail (0.8 to 1.4 V) with a threshold set by a 6-bit code, and it raises PG after three agreeing decisions. The threshold is 0.6 V x (84 + CODE) / 63, which is 0.8 V at code 0 and 1.4 V at code 63 in steps of 9.52 mV, and it drops by two steps (19.05 mV) while PG is high. The macro has no bias current. Every analog block is dynamic, so it draws switching charge and leakage only.
+seventh-rail is a two-channel power-good macro for the output rails of a SKY130 buck converter. Once per cycle of a 32.768 kHz clock it compares each of two rails (0.8 to 1.4 V) with a threshold set by that channel's 6-bit code, and it raises that channel's flag (PG or PGB) after three agreeing decisions. Each threshold is 0.6 V x (84 + CODE) / 63, which is 0.8 V at code 0 and 1.4 V at code 63 in steps of 9.52 mV, and it drops by two steps (19.05 mV) while the flag is high. The macro has no bias current. Every analog block is dynamic, so it draws switching charge and leakage only.
 
-The comparison is made in the charge domain. The rail is sampled onto a 63-unit capacitor bank while the top plate (TOP) is reset to the 0.6 V reference. The bank then falls to VSS while an 84-unit offset bank and a binary bank of 1 to 32 units, selected by the code, rise to the reference. TOP moves by (N x VREF - 63 x VIN) / C_total with N = 84 + CODE, and its sign is the decision. A dynamic integrating preamplifier compares TOP with a reference plate (REFP) of equal capacitance, so that the preamplifier's kickback and the reset switches' charge land on both inputs alike. A StrongARM latch resolves the preamplifier's outputs, and its DONE output starts the next sample phase, so the comparator has the whole low half of the clock to decide.
+The comparison is made in the charge domain. Each channel has its own core, in which the rail is sampled onto a 63-unit capacitor bank while the top plate (TOP, or TOPB for channel B) is reset to the 0.6 V reference. The bank then falls to VSS while an 84-unit offset bank and a binary bank of 1 to 32 units, selected by the code, rise to the reference. The top plate moves by (N x VREF - 63 x VIN) / C_total with N = 84 + CODE, and its sign is the decision. Both cores transfer in the high half of CLK. One comparator serves both channels. An input selector connects channel A's top plate and its reference plate (REFP) to the comparator for the first strobe. Once that strobe has resolved, the selector resets the comparator's inputs to VREF, connects channel B's plates, and waits at least 200 ns for VREF to settle before the second strobe. A dynamic integrating preamplifier compares the two plates, so the preamplifier's kickback and the reset switches' charge land on both inputs alike, and a StrongARM latch resolves the preamplifier's outputs into DECA and DECB. The DONE output of the second strobe starts the next sample phase, so the comparator has the whole low half of the clock for both decisions.
 
-The core (the capacitor array and its sampling switches) is drawn in common centroid and extracted, and every bench that includes it simulates the extracted netlist. The comparator, the phase generator and the controller are simulated as schematics.
+With ENB low, channel B's core is held in its sample state, the second slot is skipped, and the macro behaves as the one-channel macro did.
 
-A real-number SystemVerilog model of the macro (`model/seventh_rail.sv`) carries the charge balance on TOP, the comparator's offset and noise, and the energy a conversion, and runs the controller's RTL. Its parameters are fitted to the extracted core and the analog top at each corner by the sign-off run itself. The controller goes through the stock OpenROAD flow on sky130hd. The datasheet (`doc/datasheet.md`) is generated from the last sign-off run and the model.
+The core (the capacitor array and its sampling switches) is drawn in common centroid and extracted, and every bench that includes it simulates the extracted netlist for both cores. The input selector, the comparator, the phase generator and the controller are simulated as schematics.
+
+A real-number SystemVerilog model of the macro (`model/seventh_rail.sv`) carries the charge balance on each top plate, the comparator's offset and noise, and the energy a conversion, and runs the controller's RTL. Its parameters are fitted to both extracted cores and the analog top at each corner by the sign-off run itself. The controller goes through the stock OpenROAD flow on sky130hd. The datasheet (`doc/datasheet.md`) is generated from the last sign-off run and the model.
 
 ## Block diagram
 
-    VIN --------+
-                |
-          +-----+------------------------------+   TOP   +--------+  OUTP/OUTN  +------------+  DEC
-    VREF -|  core: cap_array (210 units, REFP, |-------->| preamp |------------>| strongarm  |------+
-          |  dummy ring) and sample_switches   |-------->|        |             | + SR latch |      |
-          +----------------^-------------------+   REFP  +---^----+             +-----^------+      |
-    CODE[5:0] -------------+ PH1, PH2, HYS                   | PHC                    | PHC, DONE   |
-                        +--+----------+                      |                        |             |
-    CLK --------------->|  phase_gen  |----------------------+------------------------+             |
-                        +------^------+                                                            |
-                               | RUN, TICK                                                          |
-    EN ----------------> controller (SystemVerilog, kit cells) <------------------------------------+
-                               |
-                               +-----> PG
+    VIN ----> core A (TOP, REFP) ----+
+                 ^ PH1, PH2, HYS     |  TOP, REFP
+                 | CODE[5:0]         v
+    VREF --> (both cores)     +--------------+  INP, INN  +--------+ OUTP/OUTN +-----------------+ DECA, DECB
+                              | input_select |----------->| preamp |---------->| strongarm, two  |-----------+
+                 | CODEB[5:0] +------^-------+            +---^----+           | decision latches|           |
+                 v PH1B, PH2B, HYSB  | SELA, IRST, SELB       | PHC            +--------^--------+           |
+    VINB ---> core B (TOPB, REFPB) --+                        |                         | PHC, WRITEA, WRITEB|
+                                     |                        |                         |                    |
+    CLK ---------------------------> phase_gen ---------------+-------------------------+                    |
+                                       ^ RUN, RUNB     | TICK                                                |
+    EN, ENB ----------------------> controller (SystemVerilog, kit cells) <----------------------------------+
+                                       |
+                                       +-----> PG, PGB
 
 ## Results
 
@@ -108,14 +110,18 @@ The extracted netlist (`make pex`) holds 506 sky130_fd_pr__cap_mim_m3_1 instance
 | Port | Direction | Range | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
-| VIN | analog input | 0 to VDD, monitored 0.8 to 1.4 V | rail under watch, driven through about 10 kohm |
+| VIN | analog input | 0 to VDD, monitored 0.8 to 1.4 V | channel A's rail, driven through about 10 kohm |
+| VINB | analog input | 0 to VDD, monitored 0.8 to 1.4 V | channel B's rail, driven through about 10 kohm |
 | VREF | analog input | 0.6 V | reference, charged once per conversion; it must be settled within 1 mV before EN rises |
 | CLK | input | 32.768 kHz | conversion clock |
-| EN | input | | high runs the monitor, low is power-down and resets the logic; EN must be low while VDD ramps |
-| CODE0 to CODE5 | input | | threshold code, applied directly to the bank select gates |
-| PG | output | | power-good, low in power-down and during wake until it is valid |
+| EN | input | | high runs the monitor, low is power-down for both channels and resets the logic; EN must be low while VDD ramps |
+| ENB | input | | high runs channel B while EN is high; low holds channel B's core in its sample state, skips its strobe and holds PGB low |
+| CODE0 to CODE5 | input | | channel A's threshold code, applied directly to its bank select gates |
+| CODEB0 to CODEB5 | input | | channel B's threshold code, same law |
+| PG | output | | channel A's power-good, low in power-down and during wake until it is valid |
+| PGB | output | | channel B's power-good, low in power-down, while ENB is low, and after ENB rises until it is valid |
 
-A code change during a strobe can upset one decision, which the vote absorbs. Below about 0.45 V of supply, PG is undefined, as any CMOS output is (0.21 V at a supply of 0.37 V, tt, hand run of the power-down bench with a 100 us ramp).
+A code change during a strobe can upset one decision, which the vote absorbs. ENB may rise or fall at any time while EN is high, and PG is not disturbed. Channel B's vote counts only decisions made after ENB has passed its two-flop synchroniser, so PGB is valid within 8 cycles of the later of EN and ENB rising. PGB falls as soon as EN or ENB falls, while channel B's core stops only at the next start of the sample phase. ENB must be low while VDD ramps, like EN. Below about 0.45 V of supply, PG is undefined, as any CMOS output is (0.21 V at a supply of 0.37 V, tt, hand run of the power-down bench of the one-channel macro with a 100 us ramp).
 
 ## Getting started
 

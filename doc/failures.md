@@ -71,3 +71,22 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 **PH1 left low through power-down.** The model's sample phase started 2 ns after the gated clock rose and did not look at RUN again after that delay. With EN falling within those 2 ns, TICK (PH1) stayed low through the whole power-down, where the phase generator holds PH1 high. At the next wake the first gated clock edge then took no sample, the first decision used the rail sampled before power-down, and PG rose at the fourth decision instead of the third. The logic bench caught it (5 failures, EN low 1 ns after CLK rose). The model now samples only if RUN is still high after the delay, and the bench counts no failure.
 
 **A mismatch sigma read from the wrong model.** The DNL budget assumed about 1.4% sigma for a 2 x 2 um MIM unit. The MIM model of the sky130A combined models on this machine scales the area by 0.47% over the square root of the area in um2 (sw_mm_cmim = 4.7e-3), about 0.24% for one unit. Over the ten mismatch samples of the weights bench in `signoff run signoff/seventh_rail.toml` the 1-unit bank's weight spread by 0.19% and the 2-unit bank's by 0.15% (sigma), as that model predicts. The DNL over mismatch is therefore far smaller than the budget, and the trip error over mismatch comes mostly from the comparator.
+
+## Second channel
+
+**Channel A's decision not written.** The first latch gate of channel A was DONE with PH1 low and SELB low. With channel B on, the second slot opens as soon as DONE rises, which drops PHC and so DONE again, and the gate stayed open for 1.1 ns. In a probe of one conversion at tt (code 32, rail 1.11 V) DECA stayed low while TOP was 1.48 mV below REFP. The strongarm's SR latch holds channel A's decision until strobe B resolves, so WRITEA now stays open from DONE through the gap until SELB rises, or until PH1 rises when channel B is off.
+
+**Slower detector, more energy.** The end of the 200 ns wait is detected by an inverter on a node that a starved pull-up charges over about 400 ns. Lengthening that inverter's channels from 1 to 4 um to cut its crowbar current raised the phase generator's energy in its check at tt from 2.11 to 2.64 pJ a conversion and stretched the wait from 425 to 483 ns, because the weaker inverter switched later on the slow edge and the feedback pfet that snaps the node high turned on later. The inverter is back at 1 um. The second slot's share of the phase generator's energy is still large and is not reduced yet.
+
+**VDD current with channel B off.** The first two-channel macro drew 48.4 nA at tt with ENB low, against 47.5 nA (10% above the one-channel macro's 43.2 nA), in the current bench of `signoff sim signoff/seventh_rail.toml current --corner tt`. The two flops of channel B's synchroniser run on CLK and the three of its vote on TICK whatever ENB is, about 0.75 nA each.
+
+**Simulation cost of the second channel.** The plan costed a conversion of the two-channel analog top at 1.9 times the one-channel one. One conversion of each, run side by side at tt with the same options, took 21.6 and 5.9 s of CPU (7097 and 3360 Newton iterations): 3.7 times, because the second strobe and its selector sequence nearly double the time points and the second extracted core and the added logic more than double the work of each iteration. A cycle of the whole macro with both channels costs more again, because the controller's kit cells and trtol = 1 add to it, and the first two-channel function bench did not finish its 28 cycles at tt within signoff's 30 minutes. Every deck now runs with ngspice's device bypass (`bypass=1` in the sign-off options), which cut a conversion of the two-channel analog top from 34.2 to 20.8 s of CPU while TOP minus REFP at the strobe moved by 1.4 uV on channel A and 0.6 uV on channel B. The macro benches run with a longer time limit.
+
+**Parameter changes that re-read the netlist.** The first crosstalk deck changed the codes and rails with `alterparam`, which needs `reset`. Each reset expands the netlist again, which takes about 14 s of CPU with two extracted cores. The decks now `alter` the sources themselves.
+
+**Stopping a trial too early.** To save the sample phase, the first short trials stopped when WRITEB rose. The last saved point then came before that crossing, and WRITEB read 0.68 V at the stop, so the bench counted resolved trials as unresolved. The trials stop at TICK, after both decisions are latched.
+
+**Uninitialised threshold table.** `vector(5)` in ngspice's control language counts 0 to 4, so the first trip deck with a threshold table searched HYS values of 1 and 2 for the rising thresholds at codes 0 and 63. The table is cleared with `vector(5) * 0`.
+
+**Sample phase without DONE.** The first second slot made PH1's low detector wait for PH1B as well, through an extra nfet on ph1_low. Through the second slot ph1_low is held high only by its starved pull-up, for up to 1 us at ss_cold. In a trip trial at ss_cold (code 32, both rails 8 mV below the threshold) PH2 fell and PH1 rose about 750 ns after IRST, as the wait ended, with no DONE from strobe B, so channel B was never decided and the bench counted an unresolved trial. The same trial ran correctly with trtol = 1 or with chgtol = 1e-16, so the simulator's step control had a part in it, but no bench may rely on that. The PH1 detector now watches PH1 alone, keepers hold both detectors once the other phase has followed, and the same trial runs correctly with the sign-off's own options.
+
