@@ -1,6 +1,7 @@
 seventh-rail crosstalk between the two channels
 .include ../netlist/seventh_rail_analog.sp
 .include sources.sp
+.include fine_steps.sp
 .include ../netlist/array_units.sp
 
 .param rail=1.1 railb=1.1

@@ -1,6 +1,7 @@
 seventh-rail supply current, channel B off and then both channels running
 .include ../netlist/seventh_rail.sp
 .include sources.sp
+.include fine_steps.sp
 
 * Tighten the truncation error, because at the default the kit flops of the controller can
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.

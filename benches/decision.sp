@@ -1,6 +1,7 @@
 seventh-rail decision time at 1 mV on the analog top, both channels about their own trip points
 .include ../netlist/seventh_rail_analog.sp
 .include sources.sp
+.include fine_steps.sp
 .include ../netlist/array_units.sp
 
 * Code 63 puts the rail at 1.4 V, where the first cut tripped furthest from the ideal point

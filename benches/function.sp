@@ -1,6 +1,7 @@
 seventh-rail function, whole macro, channel A at code 32 and channel B at code 16
 .include ../netlist/seventh_rail.sp
 .include sources.sp
+.include fine_steps.sp
 
 * Tighten the truncation error, because at the default the kit flops of the controller can
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.

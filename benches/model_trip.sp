@@ -1,6 +1,7 @@
 seventh-rail trip points of both channels near the model's prediction, one conversion a trial
 .include ../netlist/seventh_rail_analog.sp
 .include sources.sp
+.include fine_steps.sp
 
 .param rail=1.1 clock_delay=2u
 .csparam vdd={vdd}

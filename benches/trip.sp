@@ -1,6 +1,7 @@
 seventh-rail trip points of both channels by bisection, one conversion a trial
 .include ../netlist/seventh_rail_analog.sp
 .include sources.sp
+.include fine_steps.sp
 .include ../netlist/array_units.sp
 
 .param hys=0 rail=1.1

@@ -1,6 +1,7 @@
 seventh-rail wake of both channels, one macro, four cases run one after another
 .include ../netlist/seventh_rail.sp
 .include sources.sp
+.include fine_steps.sp
 
 * Tighten the truncation error, because at the default the kit flops of the controller can
 * toggle on a falling clock edge (seen at ff_hot) or miss a rising one.

@@ -77,13 +77,13 @@ Items that are not met or not built are listed in `signoff/pending`, which CI pr
 
 ## Model
 
-The model (`model/seventh_rail.sv`, module `seventh_rail`) has the macro's pins, with VIN and VREF as reals, and contains the controller's RTL. After each transfer it computes TOP minus REFP from the charge balance
+The model (`model/seventh_rail.sv`, module `seventh_rail`) has the macro's pins, with VIN, VINB and VREF as reals, and contains the controller's RTL. After each transfer it computes each channel's plate difference from the charge balance
 
     dV = (VREF x (w_offset + w_hysteresis x (1 - HYS) + sum of w_i x CODEi) - VIN x w_rail) / C_total
 
-and DEC is high where dV lies below the comparator's offset term. It adds the noise at TOP (an estimate from `.noise`) where a noise level is given, counts the energy of every conversion, and leaves a cycle without a decision where the latch would not resolve in the low half of CLK. The phases follow the phase generator: CLK gated by RUN, the rail sampled as PH1 falls, the strobe as CLK falls, and TICK after DONE.
+with that channel's own weights, and a decision is high where dV lies below that channel's offset term. Channel B's difference reaches the comparator attenuated by the charge it shares with the preamp's inputs (attenuation_b). The model adds the noise at the comparator's input (an estimate from `.noise`) where a noise level is given, counts the energy of every strobe, and leaves a cycle without a decision where the latch would not resolve in the low half of CLK. The phases follow the phase generator: CLK gated by RUN, the rails sampled as PH1 falls, strobe A as CLK falls, the second slot after DONE when RUNB is high (a wait of at least 200 ns), and TICK after the last DONE. The decision time is the fitted delay of strobe A plus the fitted regeneration time for each factor of e less input than 1 mV, for both strobes (the fit reports strobe B's own delay, about 2 ns shorter at tt, which the model does not use).
 
-Its parameters come from block simulations that each sign-off run makes at the same corner, on the extracted core (`tools/model_bench.py`, the benches weights and model). Each CODE bit's weight and the hysteresis bank's are the step of TOP minus REFP when that one pin toggles, divided by a measured unit (C_total fitted to all 20 conversions of the core transfer deck). The rail bank's weight comes from two conversions at two rail levels, and the offset bank carries what is left, with the core's own static offset. The comparator's offset term is the shift of the analog top's trip point at code 21 from the model's, so the kickback residue is in the model without being fitted to the codes it is compared at. The model bench then finds the transistor trip points at codes 0, 32 and 63, each bisected within 8 mV of the model's prediction in six one-conversion trials, and sweeps all 64 codes through the model by bisection. Fitted parameters are written into `build/` and never committed.
+Its parameters come from block simulations that each sign-off run makes at the same corner, on both extracted cores (`tools/model_bench.py`, the benches weights and model). Both cores are driven by the same 20 conversions of the core transfer deck in one transient. Each CODE bit's weight and the hysteresis bank's are the step of the plate difference when that one pin toggles, divided by a measured unit (C_total fitted to all 20 conversions). The rail bank's weight comes from two conversions at two rail levels, and the offset bank carries what is left, with the core's own static offset. Each channel's offset term is the shift of the analog top's trip point at code 21 from the model's, found for both channels in one search. The model bench then finds the transistor trip points of both channels in the same trials, each within 6 mV of the model's prediction in four one-conversion trials, so a point outside that span reads 5.6 mV or more: channel A at codes 0, 15, 16, 32 and 63 and channel B at codes 0, 32, 47, 48 and 63, where codes 15, 16, 47 and 48 sit at no fit conversion. It fits the latch terms to the decision times of its own trials and sweeps all 64 codes of both channels through the model by bisection. Fitted parameters are written into `build/` and never committed.
 
 | Corner | w_rail | w_offset | w_hysteresis | w_0 to w_5 | C_total | Offset at TOP | Noise at TOP (estimate) | Energy a conversion | DNL | INL | Model against transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The core measures 135.1 x 99.0 um (13,379 um2, from LVS in `signoff run signoff/
 
 The layout script (`layout/core.py`) reads the bank table and the floor plan from the same Python modules as the netlist generator (`tools/banks.py` and `tools/gen_cap_array.py`), so the schematic and the layout cannot disagree on which unit belongs to which bank, and LVS holds them to each other.
 
-The extracted netlist (`make pex`) holds 506 sky130_fd_pr__cap_mim_m3_1 instances, one for each unit with no m= merging, so each unit draws its own mismatch. It carries 1,954 fF of wiring capacitance. The coupling from TOP to each bank's bottom plate is 0.66 fF a unit, the same for every bank, so it does not move the ratio. REFP couples to the switched bottom plates by 1.3 fF (BRAIL), 1.5 fF (BOFF) and 2.0 fF (B5) at most.
+The extracted netlist (`make pex`) holds 506 sky130_fd_pr__cap_mim_m3_1 instances, one for each unit with no m= merging, so each unit draws its own mismatch. It carries 1,954 fF of wiring capacitance. A tabulation of that extraction net by net (in the design review of the drawn core) gives TOP 0.68 to 0.73 fF of coupling a unit to the banks' bottom plates, and the bit 5 bank 1.55 fF beyond its share, which alone would move the trip point at code 63 by about 1.5 mV. REFP couples to the same switched plates (1.3 fF to BRAIL, 1.5 fF to BOFF and 2.0 fF to B5 at most), and the comparator sees TOP minus REFP, whose coupling is 0.66 fF a unit for every bank. The ratio therefore holds to first order, which is why the extracted core alone trips within 1 mV of the ideal points (`core_trip_error_drawn`). The balance is a property of this floor plan and not a rule of the layout, so a redrawn core must be checked the same way.
 
 ## Ports
 

@@ -70,7 +70,7 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 
 **PH1 left low through power-down.** The model's sample phase started 2 ns after the gated clock rose and did not look at RUN again after that delay. With EN falling within those 2 ns, TICK (PH1) stayed low through the whole power-down, where the phase generator holds PH1 high. At the next wake the first gated clock edge then took no sample, the first decision used the rail sampled before power-down, and PG rose at the fourth decision instead of the third. The logic bench caught it (5 failures, EN low 1 ns after CLK rose). The model now samples only if RUN is still high after the delay, and the bench counts no failure.
 
-**A mismatch sigma read from the wrong model.** The DNL budget assumed about 1.4% sigma for a 2 x 2 um MIM unit. The MIM model of the sky130A combined models on this machine scales the area by 0.47% over the square root of the area in um2 (sw_mm_cmim = 4.7e-3), about 0.24% for one unit. Over the ten mismatch samples of the weights bench in `signoff run signoff/seventh_rail.toml` the 1-unit bank's weight spread by 0.19% and the 2-unit bank's by 0.15% (sigma), as that model predicts. The DNL over mismatch is therefore far smaller than the budget, and the trip error over mismatch comes mostly from the comparator.
+**Two mismatch figures for one MIM unit.** The DNL budget assumed about 1.4% sigma for a 2 x 2 um MIM unit, the figure of the kit's libs.tech/ngspice models. signoff simulates the sky130A combined models, whose MIM model scales the area by 0.47% over the square root of the area in um2 (sw_mm_cmim = 4.7e-3), about 0.22 to 0.24% for one unit. Over the ten mismatch samples of the weights bench in `signoff run signoff/seventh_rail.toml` the 1-unit bank's weight spread by 0.19% and the 2-unit bank's by 0.15% (sigma), as that model predicts, so the DNL over mismatch is far smaller than the budget and the trip error over mismatch comes mostly from the comparator. With the larger figure, by hand: the step at the carry from code 31 to 32 has a sigma of 1.4% x sqrt(63) = 0.11 LSB, 0.33 LSB at 3 sigma against the 0.5 LSB limit, and the ratio (84 + CODE) / 63 at code 63 has a sigma of 1.4% x sqrt(1/147 + 1/63) = 0.21%, 2.95 mV at 1.4 V, which with the comparator's 1 mV sigma at TOP (3.7 mV at the rail) gives about 14 mV at 3 sigma against the 25 mV limit. Both rows would still hold, with less margin.
 
 ## Second channel
 
