@@ -65,22 +65,23 @@ xph2_driver_p PH2 ph2_bar VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0
 
 * detect each phase low
 * The starved pull-ups set the non-overlap, so a phase rises only after the other has been low for 2.7 ns or more (ff, 1.98 V, -40 C).
-* The PH2 detector also waits for PH2B. The PH1 detector watches PH1 alone, because ph1_low is held
-* only by its pull-up through the second slot. With a PH1B input as well, a trip trial at ss_cold
-* started the sample phase without DONE, at the default truncation tolerance only. PH1B follows PH1
-* through one gate.
+* The PH2 detector also waits for PH2B. The PH1 detector watches PH1 alone, so that nothing else can
+* pull down ph1_low, which only its pull-up holds through the second slot. PH1B follows PH1 through
+* one gate.
 * Each pull-up is two l = 3 um devices in series, which give more delay for their charge than one 6 um device,
 * and a single l = 8 um hvt device hits a negative parameter in the model bin at ss.
 xph1_low_n ph1_low PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xph1_low_p ph1_low_head PH1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xph1_low_pullup_upper ph1_low_mid VSS ph1_low_head VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-up
 xph1_low_pullup_lower ph1_low VSS ph1_low_mid VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-up
+
 * hold each detector once the other phase has followed
 * In the low half of CLK the transfer phase lasts through the whole second slot, up to 1 us at
 * ss_cold, with PH2 held only by ph1_low on its starved pull-up. Each keeper turns on after the
 * non-overlap has passed, so it sets no delay.
 xph1_low_keeper ph1_low ph2_bar VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xph2_low_keeper ph2_low ph1_bar VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 xph2_low_n ph2_low PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xph2_low_n_channel_b ph2_low PH2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xph2_low_p ph2_low_head PH2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

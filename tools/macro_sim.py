@@ -64,15 +64,21 @@ def deck(kit, corner, vdd, temp, code, points, stop):
 .include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include {ROOT}/netlist/seventh_rail.sp
 .include {ROOT}/benches/sources.sp
+.include {ROOT}/benches/fine_steps.sp
 .temp {temp}
-.option reltol=1e-4 method=gear trtol=1
+.option reltol=1e-4 method=gear bypass=1 trtol=1
 .param vdd={vdd} code={code}
 Vdd VDD 0 {{vdd}}
 Ven enable_source 0 pwl(0 0 {{1.5*period}} 0 {{1.5*period+edge}} {{vdd}})
 Ren enable_source EN 1k
 Vvin vin_source 0 pwl({rail})
 Rvin vin_source VIN 10k
-xdut VIN VREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PG VDD 0 seventh_rail
+* channel B off, its rail parked above its threshold
+Renb 0 ENB 1k
+Vvinb vinb_source 0 1.2
+Rvinb vinb_source VINB 10k
+xdut VIN VREF CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PG
++ VINB ENB CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 PGB VDD 0 seventh_rail
 xload PG 0 0 VDD VDD pg_buffered sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1

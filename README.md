@@ -71,7 +71,7 @@ The supply current of 43.2 nA is about 2.4 pJ a conversion. The same current ben
 
 The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds the kT/C noise of TOP and REFP to the preamplifier's input noise integrated over its measured integration window.
 
-The block benches were also run once at the crossings of process, supply, temperature and passives that the ranges allow, outside CI (`make -j3 crossings`). Every row those benches carry was met there, with the extracted core. The results are in `doc/crossings.md`.
+The block benches of the one-channel macro were also run once at the crossings of process, supply, temperature and passives that the ranges allow, outside CI (`make -j3 crossings`), and every row those benches carry was met there, with the extracted core. The results are in `doc/crossings.md`. For the second channel only the phase generator's check has been run at a crossing so far (`signoff sim benches/crossings.toml phase_gen_check --corner ff_high_rc`): the wait before strobe B is 284 ns at ff, 1.98 V, -40 C with high R and C (425 ns at tt), IRST lasts 10 ns, and SELA, IRST and SELB are each apart by 3.2 ns. The other crossings of the two-channel macro are not run yet.
 
 Items that are not met or not built are listed in `signoff/pending`, which CI prints after every run. The list is empty now.
 
@@ -130,7 +130,7 @@ On a fresh machine with the tools below, run these two commands from the project
     bash .ci/run
     make sim CORNER=ss VDD=1.62 TEMP=-40
 
-The first installs the Python packages into `build/venv`, synthesises the controller, draws the core, runs the tests of the measurement scripts and then both sign-off runs. The second simulates the whole macro at one corner with the rail stepped a few cycles per step across the rising and release thresholds of code 32, and appends its result to `doc/sim_results.md`. It runs for several minutes and is not part of CI.
+The first installs the Python packages into `build/venv`, synthesises the controller, draws the core, runs the tests of the measurement scripts and then both sign-off runs. The second simulates the whole macro at one corner with channel A's rail stepped a few cycles per step across the rising and release thresholds of code 32, and appends its result to `doc/sim_results.md`. Channel B is held off (ENB low) and the core is its schematic, so the sweep is a quick check of channel A, not a sign-off figure. It runs for many minutes and is not part of CI. The results recorded in `doc/sim_results.md` are from the one-channel macro and have not been run again.
 
 The layout has make targets of its own. Each calls signoff's own checks, and the project has no DRC, LVS or extraction of its own.
 

@@ -78,7 +78,7 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 
 **Slower detector, more energy.** The end of the 200 ns wait is detected by an inverter on a node that a starved pull-up charges over about 400 ns. Lengthening that inverter's channels from 1 to 4 um to cut its crowbar current raised the phase generator's energy in its check at tt from 2.11 to 2.64 pJ a conversion and stretched the wait from 425 to 483 ns, because the weaker inverter switched later on the slow edge and the feedback pfet that snaps the node high turned on later. The inverter is back at 1 um. The second slot's share of the phase generator's energy is still large and is not reduced yet.
 
-**VDD current with channel B off.** The first two-channel macro drew 48.4 nA at tt with ENB low, against 47.5 nA (10% above the one-channel macro's 43.2 nA), in the current bench of `signoff sim signoff/seventh_rail.toml current --corner tt`. The two flops of channel B's synchroniser run on CLK and the three of its vote on TICK whatever ENB is, about 0.75 nA each.
+**VDD current with channel B off.** The first two-channel macro drew 48.4 nA at tt with ENB low, against 47.5 nA (10% above the one-channel macro's 43.2 nA), in the current bench of `signoff sim signoff/seventh_rail.toml current --corner tt`. The two flops of channel B's synchroniser run on CLK and the three of its vote on TICK whatever ENB is, about 0.75 nA each. A second attempt gated the clocks of those five flops with latch-based clock gates enabled by EN and ENB, and read 47.44 nA at tt with the same bench (about 46.8 nA over whole cycles with ENB low, because the bench's window ends half a cycle after ENB rises), with the logic bench, the reset test, the controller check and the flow all clean. That controller is not in the design yet. In its first wake runs at ff_hot PG rose one decision early, which was later traced to long solver steps through the second slot (entry below) and struck the controller without the gates as well, and it has not been run again with the finer steps. The rows idd_enb_low_tt, idd_enb_low_ss_cold and idd_enb_low_ff_hot stand in `signoff/pending` where they are missed.
 
 **Simulation cost of the second channel.** The plan costed a conversion of the two-channel analog top at 1.9 times the one-channel one. One conversion of each, run side by side at tt with the same options, took 21.6 and 5.9 s of CPU (7097 and 3360 Newton iterations): 3.7 times, because the second strobe and its selector sequence nearly double the time points and the second extracted core and the added logic more than double the work of each iteration. A cycle of the whole macro with both channels costs more again, because the controller's kit cells and trtol = 1 add to it, and the first two-channel function bench did not finish its 28 cycles at tt within signoff's 30 minutes. Every deck now runs with ngspice's device bypass (`bypass=1` in the sign-off options), which cut a conversion of the two-channel analog top from 34.2 to 20.8 s of CPU while TOP minus REFP at the strobe moved by 1.4 uV on channel A and 0.6 uV on channel B. The macro benches run with a longer time limit.
 
@@ -88,5 +88,7 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 
 **Uninitialised threshold table.** `vector(5)` in ngspice's control language counts 0 to 4, so the first trip deck with a threshold table searched HYS values of 1 and 2 for the rising thresholds at codes 0 and 63. The table is cleared with `vector(5) * 0`.
 
-**Sample phase without DONE.** The first second slot made PH1's low detector wait for PH1B as well, through an extra nfet on ph1_low. Through the second slot ph1_low is held high only by its starved pull-up, for up to 1 us at ss_cold. In a trip trial at ss_cold (code 32, both rails 8 mV below the threshold) PH2 fell and PH1 rose about 750 ns after IRST, as the wait ended, with no DONE from strobe B, so channel B was never decided and the bench counted an unresolved trial. The same trial ran correctly with trtol = 1 or with chgtol = 1e-16, so the simulator's step control had a part in it, but no bench may rely on that. The PH1 detector now watches PH1 alone, keepers hold both detectors once the other phase has followed, and the same trial runs correctly with the sign-off's own options.
+**Sample phase without DONE.** The first second slot made PH1's low detector wait for PH1B as well, through an extra nfet on ph1_low. Through the second slot ph1_low is held high only by its starved pull-up, for up to 1 us at ss_cold. In a trip trial at ss_cold (code 32, both rails 8 mV below the threshold) PH2 fell and PH1 rose about 750 ns after IRST, as the wait ended, with no DONE from strobe B, so channel B was never decided and the bench counted an unresolved trial. The same trial ran correctly with trtol = 1 or with chgtol = 1e-16, so the simulator's step control had a part in it, but no bench may rely on that. The PH1 detector now watches PH1 alone, and keepers hold both detectors once the other phase has followed. That alone did not cure it: the first clean-clone run of the sign-off showed the same trial unresolved and channel A's trip point at code 32 8.5 mV low. The cure is the next entry.
+
+**Long solver steps through the second slot.** Through the second slot nothing moves for up to 1 us after strobe A but slow delay nodes, and ngspice lengthens its steps there to 100 ns and more. In the wake bench at ff_hot, PG then rose 154 ns before the third TICK, with TICK and CLK low, after one step of 164 ns: a kit flip-flop of the controller changed state with no clock edge. The trip trial of the entry above is the same failure in the phase generator. Every bench that runs the phase generator now includes `benches/fine_steps.sp`, a source on a resistor of its own that places a time point every 25 ns for 1.25 us after each falling CLK edge. With it, the trip trial at ss_cold and the first wake case at ff_hot run correctly, each in a hand run of one case.
 
