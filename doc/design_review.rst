@@ -123,7 +123,7 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - The planted layout fault brings TOP down on metal 3 over the BRAIL bus, which adds 3.15 fF from TOP to BRAIL and 1.37 fF to BOFF in the extraction of the patched layout. Every inner net that a bench probes (BRAIL, BOFF, BHYS, B0 to B5) is labelled in the core's top cell.
      - The fault ``top_over_rail_bus`` fails ``core_trip_error_drawn`` in ``signoff/core.toml``.
 
-The first review also checked the controller's sequences by hand and found them sound: the wake count, short EN pulses and random logic state at power-up with EN low. They are now run in Icarus by a self-checking bench around the real-number model (wake at five phases of CLK, power-down, the vote in both directions, the hysteresis, EN falling inside a conversion, a code change and a slow rail ramp) and by a reset test that drives every input unknown and then EN low. ``signoff run signoff/seventh_rail.toml`` reads 0 failures (``logic_bench``) and 0 unknown outputs (``logic_reset``), and the planted fault ``logic_two_votes`` (PG toggles after two disagreeing decisions) gives 32 failures. The bench also found a fault in the model itself, which is recorded in ``doc/failures.md``. The controller goes through the stock OpenROAD flow on sky130hd with 1.76 ns of setup and 0.17 ns of hold slack at the worst of the slow and fast corners with a 5% derate, and no violation after detailed routing (``flow_setup``, ``flow_hold``, ``flow_routing``).
+The first review also checked the controller's sequences by hand and found them sound: the wake count, short EN pulses and random logic state at power-up with EN low. They are now run in Icarus by a self-checking bench around the real-number model (wake at five phases of CLK, power-down, the vote in both directions, the hysteresis, EN falling inside a conversion, a code change and a slow rail ramp) and by a reset test that drives every input unknown and then EN low. ``signoff run signoff/seventh_rail.toml`` reads 0 failures (``logic_bench``) and 0 unknown outputs (``logic_reset``), and the planted fault ``logic_two_votes`` (PG toggles after two disagreeing decisions) gave 32 failures in the one-channel controller and gives 196 in the two-channel one. The bench also found a fault in the model itself, which is recorded in ``doc/failures.md``. The controller goes through the stock OpenROAD flow on sky130hd with 1.72 ns of setup and 0.10 ns of hold slack (two-channel controller; 1.76 and 0.17 ns before) at the worst of the slow and fast corners with a 5% derate, and no violation after detailed routing (``flow_setup``, ``flow_hold``, ``flow_routing``).
 
 Review of the model, the logic and the drawn core
 -------------------------------------------------
@@ -183,4 +183,4 @@ The signed-off one-channel macro was read again by two reviewers, one on the mod
      - The CPU budget of the two-channel benches was not supported.
      - minor
      - Multi-copy decks are split into one copy a deck (the wake bench runs its four cases one after another on one macro). Each analog-top trial stops at TICK and starts its transfer with RUN, the trip bench searches all but one threshold near a predicted point, and every deck runs with ngspice's device bypass.
-     - CPU table in the README. The whole CI run is not within 150 CPU minutes; the cost is recorded in ``doc/failures.md``.
+     - CPU table in the README: 603 CPU minutes for the rows of the macro. The whole CI run is not within 150 CPU minutes, and the item stands in ``signoff/pending``.

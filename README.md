@@ -29,51 +29,50 @@ A real-number SystemVerilog model of the macro (`model/seventh_rail.sv`) carries
 
 ## Results
 
-The figures below come from the two sign-off runs that `.ci/run` makes, `signoff run signoff/seventh_rail.toml` and `signoff run signoff/core.toml`, on the commit that last changed this table. In both, the core is its extracted layout and the other blocks are their schematics, with the controller as sky130_fd_sc_hd cells. signoff's own table marks these rows "on the schematic", because some of the blocks in each bench are schematics. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The figures below come from the two sign-off runs that `.ci/run` made on a clean clone of commit 2a42df0, `signoff run signoff/seventh_rail.toml` and `signoff run signoff/core.toml`. In both, each core is its extracted layout and the other blocks are their schematics, with the controller as sky130_fd_sc_hd cells, so signoff marks the rows "on the schematic". Every bench that includes the analog top runs both channels, and each figure is the worse of the two. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run the model bench stopped at ss_cold and ff_hot on a bound of its own attenuation fit (a gain of 1.004 against at most 1), so dnl and model_agreement were judged at tt alone there. The bound is now 1.02, and that change has not yet been through a whole sign-off run.
 
 | Row | Limit | Result | Worst at | Bench |
 |---|---|---|---|---|
-| PG errors at settled rail levels (function, function_typical) | 0 | 0 at tt, ss_cold and ff_hot | | function |
-| Cycles without exactly one conversion, rail held at the threshold (conversion_errors) | 0 | 0 | | function |
-| PG edges with the rail exactly at the threshold for six cycles (trip_toggles) | at most 1 | 1 | tt, ss_cold, ff_hot | function |
-| PG or HYS edges not within 100 ns of a rising TICK (pg_timing_function, pg_timing_wake) | 0 | 0 | | function, wake |
-| Average VDD current, 32.768 kHz (idd_avg) | at most 0.5 uA | 0.0432 uA | tt | current |
-| Average VREF current, reported apart (iref_avg) | | 43.8 nA | tt | current |
+| PG and PGB errors at settled rail levels (function, function_typical) | 0 | 0 at every corner | | function |
+| Cycles without exactly one conversion (conversion_errors) | 0 | 0 | | function |
+| Flag edges with a rail exactly at its threshold for six cycles (trip_toggles) | at most 1 | 1 | every corner | function |
+| PG, HYS, PGB or HYSB edges not within 100 ns of a rising TICK (pg_timing_function, pg_timing_wake) | 0 | 0 | | function, wake |
+| Average VDD current, both channels, 32.768 kHz (idd_avg) | at most 0.5 uA | 0.103 uA | tt | current |
+| Average VREF current, reported apart (iref_avg) | | 80.7 nA | tt | current |
 | Average VIN current, reported apart (irail_avg) | | 40.0 nA | tt | current |
-| Power-down VDD current, CLK running (idd_pd) | at most 20 nA | 1.51 nA | tt | powerdown |
-| Power-down VDD current, fast and hot (idd_pd_hot, stretch) | at most 100 nA | 7.27 nA | ff_hot | powerdown |
-| Cycles from EN rising to PG valid (wake_cycles) | at most 8 | 4.00 | ss_cold, EN half a cycle after a CLK edge | wake |
-| Highest PG while it must be low, power-down and wake (pg_low) | at most 0.15 V | 0.0001 V | ff_hot | wake |
-| Trip-point error at codes 0, 32 and 63 (trip_error) | at most 25 mV | 3.25 mV | ff_hot, code 63 | trip |
-| Trip-point error, 10 mismatch samples (trip_error_mismatch) | at most 25 mV | 9.25 mV | tt, sample 2 | trip |
-| Trip-bench trials whose latch did not resolve (latch_resolution, and over the samples) | 0 | 0 | | trip |
-| Hysteresis at codes 0 and 32 (hysteresis, project row) | 14.29 to 23.81 mV | 18.55 to 19.05 mV | ff_hot | trip |
-| Comparator offset at TOP, sigma of 30 samples (offset_sigma) | at most 2 mV | 1.00 mV | tt | offset |
-| Decision time, 1 mV at TOP about the trip point of code 63 (decision_time) | at most 200 ns | 29.4 ns | ss_cold | decision |
-| DEC wrong for exactly +1 or -1 mV at TOP, kit capacitors (decision_polarity, project row) | 0 | 0 | | comparator |
-| Noise referred to the rail, estimate (noise_rail, stretch) | at most 1 mVrms | 0.81 mVrms | ff_hot | noise |
-| Trip-point error of the core alone at codes 0, 32 and 63 (core_trip_error, and core_trip_error_drawn as a project row) | at most 25 mV, 3 mV | 0.66 mV | ff_hot | core_transfer |
-| Largest error of a CODE bit's or the hysteresis bank's weight (code_weights, project row) | at most 0.25 unit | 0.0075 unit | ff_hot | core_transfer |
-| DRC (the kit's KLayout deck and Magic's full rules) and LVS of the core | 0 errors, match | 0 errors, match | | signoff/core.toml |
-| Trip-point DNL over all 64 codes, on the model (dnl) | below 0.5 LSB | 0.010 LSB | ff_hot | model |
-| DNL on the model over ten mismatch samples of the core (dnl_mismatch, project row) | below 0.5 LSB | 0.029 LSB | tt, sample 1 | weights |
-| Model against transistors on trip point, codes 0, 32 and 63 (model_agreement) | at most 5 mV | 0.87 mV | ff_hot, code 63 | model |
-| Failures of the self-checking controller bench around the model (logic_bench) | 0 | 0 | | logic |
-| Outputs left unknown after reset in Icarus (logic_reset) | 0 | 0 | | logic |
-| Worst setup slack, slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 1.76 ns | slow | flow |
-| Worst hold slack, slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.17 ns | fast | flow |
+| VDD current with ENB low, within 10% of the one-channel macro (idd_enb_low_tt, _ss_cold, _ff_hot, project rows) | 47.5, 40.7, 61.8 nA | 48.5, 41.2, 69.5 nA, missed, in `signoff/pending` | every corner | current |
+| Power-down VDD current, CLK running (idd_pd) | at most 20 nA | 3.16 nA | tt | powerdown |
+| Power-down VDD current, fast and hot (idd_pd_hot, stretch) | at most 100 nA | 15.4 nA | ff_hot | powerdown |
+| Cycles from EN, or the later of EN and ENB, rising to PG or PGB valid (wake_cycles, pgb_wake_cycles) | at most 8 | 3.78 | ss_cold | wake |
+| Highest PG or PGB while it must be low (pg_low, pgb_low) | at most 0.15 V | 0.0001 V | ss_cold | wake |
+| PG edges after PG is valid, about ENB edges (pg_untouched_by_enb, project row) | 0 | 0 | | wake |
+| Trip-point error at codes 0, 32 and 63 (trip_error) | at most 25 mV | 2.0 mV | ff_hot | trip |
+| Trip-point error, 10 mismatch samples (trip_error_mismatch) | at most 25 mV | 10.0 mV | tt, sample 10 | trip |
+| Trials in which either latch did not resolve (latch_resolution, and over the samples) | 0 | 0 | | trip |
+| Hysteresis at codes 0 and 32 (hysteresis, project row) | 14.29 to 23.81 mV | 18.55 to 19.55 mV | ff_hot | trip |
+| Shift of either channel's trip point by the other channel (crosstalk, project row) | at most 1 mV | 0.011 mV | ff_hot | crosstalk |
+| Comparator offset at the preamp, sigma of 30 samples (offset_sigma) | at most 2 mV | 1.00 mV | tt | offset |
+| Decision time, 1 mV at TOP or TOPB about the trip point of code 63 (decision_time) | at most 200 ns | 29.8 ns | ss_cold | decision |
+| DEC wrong for exactly +1 or -1 mV, kit capacitors (decision_polarity, project row) | 0 | 0 | | comparator |
+| Noise referred to the rail, estimate (noise_rail, stretch) | at most 1 mVrms | 0.88 mVrms | ff_hot | noise |
+| Core alone, trip error and code weights (signoff/core.toml) | 25 mV, 3 mV, 0.25 unit | met | | core_transfer |
+| DRC and LVS of the core | 0 errors, match | 0 errors, match | | signoff/core.toml |
+| Trip-point DNL, model (dnl) and model against transistors (model_agreement) | 0.5 LSB, 5 mV | 0.009 LSB, 0.38 mV at tt | tt | model |
+| DNL on the model over ten mismatch samples of both cores (dnl_mismatch, project row) | below 0.5 LSB | 0.022 LSB | tt, sample 10 | weights |
+| Controller bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 | | logic |
+| Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 1.72 ns, 0.10 ns | | flow |
 | Violations after detailed routing (flow_routing) | 0 | 0 | | flow |
-| Average VDD, VREF and VIN current at every corner (idd_avg_corners and the two beside it, stretch, no limit) | | 37.0 to 56.2 nA, 39.9 to 48.4 nA, 36.9 to 42.9 nA | | current |
+| Average VDD, VREF, VIN and VINB current at every corner (stretch, no limit) | | 86.8 to 138.9 nA, 73.7 to 89.6 nA, 37.0 to 43.0 nA, 30.9 to 36.3 nA | | current |
 
-The four planted faults are each caught in the same runs: an unequal input pair in the preamp fails decision_polarity, CODE3's and CODE4's banks exchanged in the bank table (netlist and layout regenerated) give 16.0 LSB of DNL in every mismatch sample of the weights bench, a vote counter that toggles PG after two disagreeing decisions gives 32 failures in the logic bench, and TOP routed over the rail bank's bus fails core_trip_error_drawn.
+The seven planted faults are each caught in the same run: an unequal input pair in the preamp (decision_polarity), CODE3's and CODE4's banks exchanged in the bank table (dnl_mismatch), the preamp input reset switches wired to VSS instead of IRST (crosstalk, 88.8 mV at tt in a hand run), three controller mutations (the vote toggling after two disagreeing decisions, the count kept through power-down, channel B's decision counted in channel A's vote; logic_bench, 196, 16 and 526 failures in hand runs), and TOP routed over the rail bank's bus (core_trip_error_drawn).
 
-The supply current of 43.2 nA is about 2.4 pJ a conversion. The same current bench with the core's schematic (`signoff sim signoff/seventh_rail.toml current --corner tt --schematic`) reads 25.8 nA, 22.2 nA from VREF and 18.2 nA from VIN, so most of the rise comes from the extracted wiring, which every switch driver and both references charge once a conversion. The extraction of `make pex` puts 514 fF on the rail bank's bottom plate (256 fF of it to VSS and 191 fF to the offset bank's) and 513 fF on the offset bank's, against the 55 and 71 fF that the first cut estimated.
+The one-channel macro drew 43.2 nA, about 2.4 pJ a conversion, and the figures of this paragraph are from it. The same current bench with the core's schematic (`signoff sim signoff/seventh_rail.toml current --corner tt --schematic`) reads 25.8 nA, 22.2 nA from VREF and 18.2 nA from VIN, so most of the rise comes from the extracted wiring, which every switch driver and both references charge once a conversion. The extraction of `make pex` puts 514 fF on the rail bank's bottom plate (256 fF of it to VSS and 191 fF to the offset bank's) and 513 fF on the offset bank's, against the 55 and 71 fF that the first cut estimated.
 
 The noise figure is an estimate from `.noise`. ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench adds the kT/C noise of TOP and REFP to the preamplifier's input noise integrated over its measured integration window.
 
 The block benches of the one-channel macro were also run once at the crossings of process, supply, temperature and passives that the ranges allow, outside CI (`make -j3 crossings`), and every row those benches carry was met there, with the extracted core. The results are in `doc/crossings.md`. For the second channel only the phase generator's check has been run at a crossing so far (`signoff sim benches/crossings.toml phase_gen_check --corner ff_high_rc`): the wait before strobe B is 284 ns at ff, 1.98 V, -40 C with high R and C (425 ns at tt), IRST lasts 10 ns, and SELA, IRST and SELB are each apart by 3.2 ns. The other crossings of the two-channel macro are not run yet.
 
-Items that are not met or not built are listed in `signoff/pending`, which CI prints after every run. The list is empty now.
+Items that are not met or not built are listed in `signoff/pending`, which CI prints after every run: the three ENB-low current rows, the CI's CPU budget, the drawn comparator and the hardened macro.
 
 ## Model
 
@@ -201,24 +200,22 @@ The netlist writer (tools/netlist_to_spice.py) stands in for yosys's write_spice
 
 ## CPU time
 
-The table gives the time of each ngspice run and each command bench of the two sign-off runs of `.ci/run`, from the start and end stamps of its log (`python3 tools/cpu_table.py build/signoff/seventh_rail` and `build/signoff/core`). Every run uses one thread, except the flow, which runs OpenROAD on two, and the run never starts more runs than cores, so the times stand for CPU time. On a clean clone of commit 4eeab02 with 8 cores, the whole of `.ci/run` took about 15 minutes: the run of the macro 12.3 minutes of wall time (79 CPU minutes, of which its three planted faults took 133 s), and the run of the core 42 s with its layout fault.
+The table gives the time of each run of `signoff run signoff/seventh_rail.toml` in the clean-clone CI run of commit 2a42df0 on 8 cores (`python3 tools/cpu_table.py build/signoff/seventh_rail`). Every run uses one thread, except the flow, which runs OpenROAD on two. The run took 4589 s for its rows and 831 s for its six faults, and the whole of `.ci/run` about 95 minutes. That is far beyond the 30 minutes on 8 cores and 150 CPU minutes that CI aims at: a conversion of the two-channel analog top costs about 3.7 times the one-channel one, and a cycle of the whole macro more (`doc/failures.md`). On a machine of 2 cores the same run would not end within CI's 120 minutes. It is listed in `signoff/pending`.
 
 | Bench | Runs | Seconds a run | Total minutes |
 |---|---|---|---|
-| comparator | 3 | 4 | 0.2 |
-| current | 3 | 113 to 138 | 6.3 |
-| decision | 1 | 46 | 0.8 |
-| flow | 1 | 66 | 1.1 |
-| function | 3 | 183 to 227 | 10.3 |
+| comparator | 3 | 10 to 16 | 0.6 |
+| crosstalk | 3 | 466 to 560 | 26.2 |
+| current | 3 | 1202 to 1312 | 62.9 |
+| decision | 1 | 583 | 9.7 |
+| flow | 1 | 160 | 2.7 |
+| function | 3 | 2878 to 3099 | 148.9 |
 | logic | 1 | 0.5 | 0.0 |
-| model | 3 | 114 to 134 | 6.3 |
-| noise | 3 | 3 | 0.1 |
-| offset | 30 | 5 to 8 | 3.1 |
-| powerdown | 2 | 17 to 18 | 0.6 |
-| trip | 13 | 98 to 125 | 23.3 |
-| wake | 3 | 354 to 505 | 21.8 |
-| weights | 10 | 25 to 31 | 4.7 |
-| core_transfer (signoff/core.toml) | 3 | 13 to 16 | 0.7 |
-| all | 79 | | 79.3 |
-
-The layout checks of the core took 4 s (DRC), 1 s (LVS) and 1 s (extraction) in the same run, from its report. The planted faults rerun the comparator bench at three corners, the weights bench over ten samples after regenerating the netlist and the layout, the logic bench once, and the core's bench at three corners after redrawing the layout. One 32 kHz cycle of the whole macro costs about 7 s at tt, from the function bench (28 cycles in 208 s with the extracted core), and one conversion of seventh_rail_analog about 3.3 s, from the trip bench (35 one-conversion trials in 117 s). Both took about 1.4 times as long as in the CI run before the model and the flow were added, with the same decks, and the cause was not traced.
+| model | 3 | 1409 to 1410 | 70.5 |
+| noise | 3 | 44 to 71 | 2.9 |
+| offset | 30 | 10 to 39 | 9.7 |
+| powerdown | 2 | 129 to 166 | 4.9 |
+| trip | 13 | 469 to 770 | 126.2 |
+| wake | 3 | 2104 to 2468 | 116.8 |
+| weights | 10 | 113 to 144 | 21.5 |
+| all | 79 | | 603.5 |
