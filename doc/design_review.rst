@@ -152,7 +152,7 @@ The signed-off one-channel macro was read again by two reviewers, one on the mod
    * - R23
      - The noise bench referred TOP's noise to the rail with a typed gain of 0.288, and the model's latch terms were typed.
      - minor
-     - The noise bench measures the gain from each rail to its plates and to the preamp's inputs in the same run. The model bench fits the decision delay and the regeneration time of the latch from the decision times of its own trials.
+     - The noise bench measures the gain from each rail to its plates and to the preamp's inputs in the same run. The model bench takes the latch's regeneration time from single strobes of the comparator at 0.03 to 1 mV, and the decision delay of each strobe from the decision times of its own trials.
      - ``noise_rail`` at every corner; the model bench.
    * - R26
      - Resetting the preamp inputs draws channel A's charge from VREF just before strobe B, which would move channel B's trip point by about 2.8 mV at code 63 if strobe B followed within 10 ns.

@@ -126,33 +126,70 @@ def latch_times(levels, delays, tau):
     return np.array([delays[channel] for channel in channels]) + tau * np.log(1e-3 / np.abs(levels)), channels
 
 
-def test_latch_terms_known_answer_for_each_strobe():
+def test_latch_delays_known_answer_for_each_strobe():
     levels = np.concatenate([LEVELS, LEVELS[::-1], [40e-6, -20e-6]])
     for delays in ({"a": 12.0, "b": 10.0}, {"a": 10.0, "b": 12.0}):
         times, channels = latch_times(levels, delays, 0.8)
         times[-2:] += 5.0  # below the floor, so they must not count
-        fitted, tau, residual, used = bench.fit_latch(times, levels, channels)
+        fitted, residual, used = bench.fit_latch(times, levels, channels, 0.8)
         assert fitted["a"] == pytest.approx(delays["a"], abs=1e-9)
         assert fitted["b"] == pytest.approx(delays["b"], abs=1e-9)
-        assert tau == pytest.approx(0.8, abs=1e-9)
         assert residual == pytest.approx(0.0, abs=1e-9)
         assert used == 14
+        # a regeneration time twice too long moves the delays and leaves a residual
+        fitted, residual, used = bench.fit_latch(times, levels, channels, 1.6)
+        assert fitted["a"] < delays["a"] - 0.5 and residual > 0.1
 
 
-def test_latch_terms_refuse_a_bad_fit():
+def test_latch_delays_refuse_too_few_strobes_or_no_regeneration():
     levels = np.concatenate([LEVELS, LEVELS])
-    times, channels = latch_times(levels, {"a": 12.0, "b": 10.0}, -0.8)
-    with pytest.raises(bench.BenchError, match="does not grow"):
-        bench.fit_latch(times, levels, channels)
     times, channels = latch_times(levels, {"a": 12.0, "b": 10.0}, 0.8)
     with pytest.raises(bench.BenchError, match="channel B"):
-        bench.fit_latch(times, levels, ["a"] * len(levels))
+        bench.fit_latch(times, levels, ["a"] * len(levels), 0.8)
     with pytest.raises(bench.BenchError, match="channel A"):
-        bench.fit_latch(times[:4], levels[:4], channels[:4])
-    narrow = np.array([1.0e-3, -1.1e-3, 1.2e-3, -0.9e-3, 1.05e-3, 0.95e-3])
-    times, channels = latch_times(narrow, {"a": 12.0, "b": 10.0}, 0.8)
+        bench.fit_latch(times[:4], levels[:4], channels[:4], 0.8)
+    with pytest.raises(bench.BenchError, match="positive"):
+        bench.fit_latch(times, levels, channels, 0.0)
+
+
+LATCH_LEVELS = np.array([0.03e-3, 0.1e-3, 0.3e-3, 1e-3, -0.03e-3, -0.1e-3, -0.3e-3, -1e-3])
+
+
+def latch_deck_output(delays, tau, wrong=None):
+    lines = []
+    for number, level in enumerate(LATCH_LEVELS):
+        time = delays[level > 0] + tau * np.log(1e-3 / abs(level))
+        dec = 0.0 if level > 0 else 1.8
+        if number == wrong:
+            dec = 1.8 - dec
+        lines.append(f"model_latch: {level * 1000:.4f} mV at TOP, DONE after {time:.4f} ns, DEC {dec:g} V")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("delays", [{True: 8.2, False: 8.0}, {True: 8.0, False: 8.4}])
+def test_regeneration_known_answer_from_the_latch_deck(delays):
+    levels, times = bench.parse_latch(latch_deck_output(delays, 0.24), 1.8)
+    assert levels[0] == pytest.approx(0.03e-3) and levels[-1] == pytest.approx(-1e-3)
+    tau, residual = bench.fit_regeneration(levels, times)
+    assert tau == pytest.approx(0.24, abs=2e-3)
+    assert residual < 2e-3
+
+
+def test_regeneration_refuses_a_bad_deck():
+    with pytest.raises(bench.BenchError, match="decided wrongly"):
+        bench.parse_latch(latch_deck_output({True: 8.0, False: 8.0}, 0.24, wrong=5), 1.8)
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.parse_latch("model_latch: 0.1 mV at TOP, DONE after ns, DEC 0 V\n", 1.8)
+    levels, times = bench.parse_latch(latch_deck_output({True: 8.0, False: 8.0}, -0.24), 1.8)
+    with pytest.raises(bench.BenchError, match="does not grow"):
+        bench.fit_regeneration(levels, times)
+    with pytest.raises(bench.BenchError, match="each sign"):
+        bench.fit_regeneration(levels[:4], times[:4])
+    with pytest.raises(bench.BenchError, match="too few"):
+        bench.fit_regeneration(levels[:3], times[:3])
+    narrow = [1.0e-3, 1.1e-3, -1.0e-3, -1.2e-3]
     with pytest.raises(bench.BenchError, match="factor e"):
-        bench.fit_latch(times, narrow, channels)
+        bench.fit_regeneration(narrow, [8.0, 8.0, 8.0, 8.0])
 
 
 def test_attenuation_known_answer_and_limits():
@@ -232,7 +269,7 @@ def test_trip_deck_output_fits_offsets_attenuation_latch_and_energy(offsets):
     trials, unresolved = bench.parse_trials(text)
     assert unresolved == 0 and len(trials) == sum(search["steps"] for search in searches)
     found = bench.parse_searches(text)
-    fitted = bench.fit_model(FITS, VREF, trials, found, bench.parse_alone(text))
+    fitted = bench.fit_model(FITS, VREF, trials, found, bench.parse_alone(text), 0.5)
 
     # the offset search resolves 0.25 mV at the rail, about 70 uV at the plates
     assert fitted["offset_top_mv"] == pytest.approx(offsets["a"] * 1000, abs=0.08)
@@ -241,7 +278,7 @@ def test_trip_deck_output_fits_offsets_attenuation_latch_and_energy(offsets):
     assert fitted["attenuation_b_plates"] == pytest.approx(0.93 / 1.02, abs=2e-3)
     assert fitted["decision_delay_ns"] == pytest.approx(9.0, abs=0.3)
     assert fitted["decision_delay_b_ns"] == pytest.approx(7.2, abs=0.3)
-    assert fitted["latch_tau_ns"] == pytest.approx(0.5, abs=0.15)
+    assert fitted["latch_tau_ns"] == 0.5
     assert fitted["energy_pj"] == pytest.approx(7.3)
     assert fitted["energy_a_pj"] == pytest.approx(4.1)
     assert fitted["energy_b_pj"] == pytest.approx(3.2)
@@ -261,7 +298,7 @@ def test_offset_search_at_its_span_end_fails():
     text = simulate_trip_deck(FITS, {"a": 0.4e-3, "b": 5e-3}, searches)
     trials, _ = bench.parse_trials(text)
     with pytest.raises(bench.BenchError, match="channel B trips"):
-        bench.fit_model(FITS, VREF, trials, bench.parse_searches(text), bench.parse_alone(text))
+        bench.fit_model(FITS, VREF, trials, bench.parse_searches(text), bench.parse_alone(text), 0.5)
 
 
 def test_compared_codes_cover_both_channels_and_the_carries():

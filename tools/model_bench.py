@@ -127,6 +127,7 @@ UNRESOLVED = re.compile(rf"model_trip: trial (\d+), codes (\d+) and (\d+), rails
                         r"DONE did not rise in both slots")
 SEARCH = re.compile(rf"model_trip: search (\d+), channel A code (\d+) trips at ({FLOAT}) V about ({FLOAT}) V, "
                     rf"channel B code (\d+) trips at ({FLOAT}) V about ({FLOAT}) V")
+LATCH = re.compile(rf"model_latch: ({FLOAT}) mV at TOP, DONE after ({FLOAT}) ns, DEC ({FLOAT}) V")
 ALONE = re.compile(rf"model_trip: channel A alone, energy ({FLOAT}) pJ")
 SWEEP = re.compile(rf"(trip|trip_b) code (\d+) rising ({FLOAT}) release ({FLOAT})")
 
@@ -338,32 +339,70 @@ def fit_attenuation(plates, inputs):
     return float(slope), float(intercept)
 
 
-def fit_latch(times_ns, levels, channels):
-    """Decision delay of each strobe and the common latch_tau, in ns, from
-    t = decision_delay + latch_tau * ln(1 mV / |level|).
+def fit_regeneration(levels, times_ns):
+    """Regeneration time of the latch in ns, from single strobes of the comparator on kit capacitors
+    at known levels of both signs: t = delay(sign) + latch_tau * ln(1 mV / |level|).
 
-    Strobe B resolves about 2 ns sooner than strobe A at the same level, so each strobe gets its own
-    delay and both share the regeneration time."""
+    Each sign gets its own delay, because the two sides of the latch are loaded differently."""
+    levels = np.asarray(levels, dtype=float)
     times_ns = np.asarray(times_ns, dtype=float)
-    levels = np.abs(np.asarray(levels, dtype=float))
-    channels = np.asarray(channels)
-    used = levels >= LATCH_FLOOR
-    for channel in CHANNELS:
-        count = int(np.sum(used & (channels == channel)))
-        if count < 3:
-            raise BenchError(f"only {count} strobes of channel {channel.upper()} had "
-                             f"{LATCH_FLOOR * 1e6:.0f} uV or more at the preamp")
-    logs = np.log(LATCH_REFERENCE / levels[used])
+    if levels.size != times_ns.size or levels.size < 4:
+        raise BenchError(f"the latch deck gave {levels.size} strobes, too few for the regeneration time")
+    signs = [levels > 0, levels < 0]
+    if any(int(np.sum(side)) < 2 for side in signs):
+        raise BenchError("the latch deck needs two strobes of each sign")
+    logs = np.log(LATCH_REFERENCE / np.abs(levels))
     if np.ptp(logs) < 1.0:
-        raise BenchError("the strobes used for the latch terms span less than a factor e of input")
-    design = np.column_stack([channels[used] == channel for channel in CHANNELS] + [logs]).astype(float)
-    solution, *_ = np.linalg.lstsq(design, times_ns[used], rcond=None)
+        raise BenchError("the latch deck's strobes span less than a factor e of input")
+    design = np.column_stack(signs + [logs]).astype(float)
+    solution, *_ = np.linalg.lstsq(design, times_ns, rcond=None)
     tau = float(solution[-1])
     if tau <= 0:
         raise BenchError(f"the decision time does not grow as the input shrinks (latch_tau {tau:.3f} ns)")
-    residual = times_ns[used] - design @ solution
-    delays = {channel: float(value) for channel, value in zip(CHANNELS, solution)}
-    return delays, tau, float(np.sqrt(np.mean(residual ** 2))), int(used.sum())
+    residual = times_ns - design @ solution
+    return tau, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fit_latch(times_ns, levels, channels, tau):
+    """Decision delay of each strobe at 1 mV, in ns, with the regeneration time tau (ns) measured
+    apart: t = decision_delay + latch_tau * ln(1 mV / |level|).
+
+    Strobe B resolves about 2 ns sooner than strobe A at the same level, so each strobe gets its own
+    delay. The bisection trials sit at a few levels near the threshold, too narrow a spread to fit
+    the regeneration time itself (at ff_hot it is about 0.1 ns, under their timing scatter)."""
+    times_ns = np.asarray(times_ns, dtype=float)
+    levels = np.abs(np.asarray(levels, dtype=float))
+    channels = np.asarray(channels)
+    if not tau > 0:
+        raise BenchError(f"the regeneration time must be positive, not {tau} ns")
+    used = levels >= LATCH_FLOOR
+    delays, residuals = {}, []
+    for channel in CHANNELS:
+        chosen = used & (channels == channel)
+        count = int(np.sum(chosen))
+        if count < 3:
+            raise BenchError(f"only {count} strobes of channel {channel.upper()} had "
+                             f"{LATCH_FLOOR * 1e6:.0f} uV or more at the preamp")
+        delay = times_ns[chosen] - tau * np.log(LATCH_REFERENCE / levels[chosen])
+        delays[channel] = float(np.mean(delay))
+        residuals += list(delay - delays[channel])
+    return delays, float(np.sqrt(np.mean(np.square(residuals)))), int(used.sum())
+
+
+def parse_latch(text, vdd):
+    """Levels (V) and decision times (ns) of the latch deck, each strobe's DEC checked for its sign."""
+    levels, times = [], []
+    for line in lines_of(text, "model_latch:"):
+        match = LATCH.fullmatch(line)
+        if not match:
+            raise BenchError(f"cannot read the latch deck's line: {line}")
+        level, time, dec = (float(value) / scale for value, scale in zip(match.groups(), (1000, 1, 1)))
+        # DEC is low while TOP is above REFP
+        if (dec < vdd / 2) != (level > 0):
+            raise BenchError(f"the comparator decided wrongly at {level * 1000:.4f} mV (DEC {dec:.3f} V)")
+        levels.append(level)
+        times.append(time)
+    return levels, times
 
 
 # Model sweep in Icarus
@@ -469,6 +508,20 @@ def search_trips(environment, folder, name, searches, energy_trial):
     return trials, found, alone
 
 
+def measure_regeneration(environment, folder):
+    """The latch's regeneration time in ns, from single strobes of the comparator on kit capacitors."""
+    text = compose(BENCHES / "model_latch.sp", environment["header"], environment["netlist"])
+    output = run_deck(text, folder, "latch")
+    if not environment.get("vdd"):
+        raise BenchError("signoff gave no supply voltage, which the latch deck's DEC check needs")
+    levels, times = parse_latch(output, float(environment["vdd"]))
+    if len(levels) != 8:
+        raise BenchError(f"the latch deck printed {len(levels)} strobes, not 8")
+    tau, residual = fit_regeneration(levels, times)
+    log(f"latch regeneration {tau:.3f} ns a factor e from 8 strobes of 0.03 to 1 mV, {residual:.3f} ns rms residual")
+    return tau, residual
+
+
 def measure_noise(environment, folder):
     text = compose(BENCHES / "noise.sp", environment["header"], environment["netlist"])
     output = run_deck(text, folder, "noise")
@@ -528,7 +581,7 @@ def check_searches(plain):
              "span": CHECK_SPAN, "steps": CHECK_STEPS, "shifted": True} for pair in CHECK_PAIRS]
 
 
-def fit_model(fits, vref, trials, found, alone):
+def fit_model(fits, vref, trials, found, alone, tau):
     """Offsets, attenuation, latch terms and energies from the trip deck's output."""
     fitted = {}
     offset = found[0]
@@ -563,14 +616,14 @@ def fit_model(fits, vref, trials, found, alone):
     for trial in trials:
         times += list(trial["time_ns"])
         levels += [trial["top_v"] - fitted["offset_top_mv"] / 1000, trial["inputs_b_v"] - threshold_b]
-    delays, tau, residual, used = fit_latch(times, levels, list(CHANNELS) * len(trials))
+    delays, residual, used = fit_latch(times, levels, list(CHANNELS) * len(trials), tau)
     fitted["decision_delay_ns"] = delays["a"]
     fitted["decision_delay_b_ns"] = delays["b"]
     fitted["latch_tau_ns"] = tau
     fitted["latch_fit_rms_ns"] = residual
     fitted["latch_fit_strobes"] = used
-    log(f"latch terms from {used} of {len(times)} strobes: {delays['a']:.2f} ns (strobe A) and {delays['b']:.2f} ns "
-        f"(strobe B) at 1 mV, {tau:.3f} ns a factor e, {residual:.3f} ns rms residual")
+    log(f"latch delays from {used} of {len(times)} strobes: {delays['a']:.2f} ns (strobe A) and {delays['b']:.2f} ns "
+        f"(strobe B) at 1 mV, with {tau:.3f} ns a factor e, {residual:.3f} ns rms residual")
 
     # split the energy of a conversion between the channels
     both = float(np.mean([trial["energy_pj"] for trial in trials]))
@@ -602,7 +655,8 @@ def run(mode, environment, vref=0.6):
                      "span": OFFSET_SPAN, "steps": OFFSET_STEPS, "shifted": False}]
         searches += check_searches(plain)
         trials, found, alone = search_trips(environment, folder, "trip", searches, energy_trial=True)
-        parameters.update(fit_model(fits, vref, trials, found, alone))
+        tau, parameters["latch_regeneration_rms_ns"] = measure_regeneration(environment, folder)
+        parameters.update(fit_model(fits, vref, trials, found, alone, tau))
         parameters["offset_code"] = OFFSET_CODE
         for result in found[1:]:
             for channel in CHANNELS:

@@ -82,7 +82,7 @@ The model (`model/seventh_rail.sv`, module `seventh_rail`) has the macro's pins,
 
 with that channel's own weights, and a decision is high where dV lies below that channel's offset term. Channel B's difference reaches the comparator attenuated by the charge it shares with the preamp's inputs (attenuation_b). The model adds the noise at the comparator's input (an estimate from `.noise`) where a noise level is given, counts the energy of every strobe, and leaves a cycle without a decision where the latch would not resolve in the low half of CLK. The phases follow the phase generator: CLK gated by RUN, the rails sampled as PH1 falls, strobe A as CLK falls, the second slot after DONE when RUNB is high (a wait of at least 200 ns), and TICK after the last DONE. The decision time is the fitted delay of strobe A plus the fitted regeneration time for each factor of e less input than 1 mV, for both strobes (the fit reports strobe B's own delay, about 2 ns shorter at tt, which the model does not use).
 
-Its parameters come from block simulations that each sign-off run makes at the same corner, on both extracted cores (`tools/model_bench.py`, the benches weights and model). Both cores are driven by the same 20 conversions of the core transfer deck in one transient. Each CODE bit's weight and the hysteresis bank's are the step of the plate difference when that one pin toggles, divided by a measured unit (C_total fitted to all 20 conversions). The rail bank's weight comes from two conversions at two rail levels, and the offset bank carries what is left, with the core's own static offset. Each channel's offset term is the shift of the analog top's trip point at code 21 from the model's, found for both channels in one search. The model bench then finds the transistor trip points of both channels in the same trials, each within 6 mV of the model's prediction in four one-conversion trials, so a point outside that span reads 5.6 mV or more: channel A at codes 0, 15, 16, 32 and 63 and channel B at codes 0, 32, 47, 48 and 63, where codes 15, 16, 47 and 48 sit at no fit conversion. It fits the latch terms to the decision times of its own trials and sweeps all 64 codes of both channels through the model by bisection. Fitted parameters are written into `build/` and never committed.
+Its parameters come from block simulations that each sign-off run makes at the same corner, on both extracted cores (`tools/model_bench.py`, the benches weights and model). Both cores are driven by the same 20 conversions of the core transfer deck in one transient. Each CODE bit's weight and the hysteresis bank's are the step of the plate difference when that one pin toggles, divided by a measured unit (C_total fitted to all 20 conversions). The rail bank's weight comes from two conversions at two rail levels, and the offset bank carries what is left, with the core's own static offset. Each channel's offset term is the shift of the analog top's trip point at code 21 from the model's, found for both channels in one search. The model bench then finds the transistor trip points of both channels in the same trials, each within 6 mV of the model's prediction in four one-conversion trials, so a point outside that span reads 5.6 mV or more: channel A at codes 0, 15, 16, 32 and 63 and channel B at codes 0, 32, 47, 48 and 63, where codes 15, 16, 47 and 48 sit at no fit conversion. It takes the latch's regeneration time from eight single strobes of the comparator on kit capacitors, at 0.03 to 1 mV of either sign at TOP, where the preamp is still linear, and each strobe's delay at 1 mV from the decision times of its own trials with that regeneration time. It then sweeps all 64 codes of both channels through the model by bisection. Fitted parameters are written into `build/` and never committed.
 
 | Corner | w_rail | w_offset | w_hysteresis | w_0 to w_5 | C_total | Offset at TOP | Noise at TOP (estimate) | Energy a conversion | DNL | INL | Model against transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|

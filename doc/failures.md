@@ -92,3 +92,4 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 
 **Long solver steps through the second slot.** Through the second slot nothing moves for up to 1 us after strobe A but slow delay nodes, and ngspice lengthens its steps there to 100 ns and more. In the wake bench at ff_hot, PG then rose 154 ns before the third TICK, with TICK and CLK low, after one step of 164 ns: a kit flip-flop of the controller changed state with no clock edge. The trip trial of the entry above is the same failure in the phase generator. Every bench that runs the phase generator now includes `benches/fine_steps.sp`, a source on a resistor of its own that places a time point every 25 ns for 1.25 us after each falling CLK edge. With it, the trip trial at ss_cold and the first wake case at ff_hot run correctly, each in a hand run of one case.
 
+**Regeneration time fitted from too narrow a spread.** The model bench first fitted the latch's regeneration time to the decision times of its own bisection trials. Those strobes sit at a few levels near each threshold, and the timing of DONE in the analog top scatters by 0.2 to 0.6 ns rms, so at tt the fit gave 0.225 ns with 0.176 ns of residual, and in the clean-clone sign-off at ff_hot it gave -0.058 ns, which the bench refused, leaving dnl and model_agreement without a value. The regeneration time now comes from eight single strobes of the comparator on kit capacitors at 0.03, 0.1, 0.3 and 1 mV of both signs, with steps of 0.1 ns or less through the strobe. Run alone on the model bench's own netlists, that deck gives 0.221 ns at tt (0.027 ns rms residual) and 0.95 ns at ss_cold (0.27 ns, the two signs regenerating unequally there). The trials still give each strobe's delay. `signoff sim signoff/seventh_rail.toml model --corner ff_hot` then read 0.098 ns (0.008 ns residual) and trip_model_error 0.379 mV.
