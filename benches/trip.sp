@@ -87,27 +87,21 @@ while index < set_count
   * set both codes and both HYS pins
   let bit_level = vdd*(floor(c/1) % 2)
   alter vcode0 dc = $&bit_level
-  let bit_level = vdd*(floor(c/2) % 2)
-  alter vcode1 dc = $&bit_level
-  let bit_level = vdd*(floor(c/4) % 2)
-  alter vcode2 dc = $&bit_level
-  let bit_level = vdd*(floor(c/8) % 2)
-  alter vcode3 dc = $&bit_level
-  let bit_level = vdd*(floor(c/16) % 2)
-  alter vcode4 dc = $&bit_level
-  let bit_level = vdd*(floor(c/32) % 2)
-  alter vcode5 dc = $&bit_level
-  let bit_level = vdd*(floor(c/1) % 2)
   alter vcodeb0 dc = $&bit_level
   let bit_level = vdd*(floor(c/2) % 2)
+  alter vcode1 dc = $&bit_level
   alter vcodeb1 dc = $&bit_level
   let bit_level = vdd*(floor(c/4) % 2)
+  alter vcode2 dc = $&bit_level
   alter vcodeb2 dc = $&bit_level
   let bit_level = vdd*(floor(c/8) % 2)
+  alter vcode3 dc = $&bit_level
   alter vcodeb3 dc = $&bit_level
   let bit_level = vdd*(floor(c/16) % 2)
+  alter vcode4 dc = $&bit_level
   alter vcodeb4 dc = $&bit_level
   let bit_level = vdd*(floor(c/32) % 2)
+  alter vcode5 dc = $&bit_level
   alter vcodeb5 dc = $&bit_level
   let hys_level = vdd*h
   alter vhys dc = $&hys_level
