@@ -93,3 +93,7 @@ Each entry is a failure met while designing the macro, with its cause and its fi
 **Long solver steps through the second slot.** Through the second slot nothing moves for up to 1 us after strobe A but slow delay nodes, and ngspice lengthens its steps there to 100 ns and more. In the wake bench at ff_hot, PG then rose 154 ns before the third TICK, with TICK and CLK low, after one step of 164 ns: a kit flip-flop of the controller changed state with no clock edge. The trip trial of the entry above is the same failure in the phase generator. Every bench that runs the phase generator now includes `benches/fine_steps.sp`, a source on a resistor of its own that places a time point every 25 ns for 1.25 us after each falling CLK edge. With it, the trip trial at ss_cold and the first wake case at ff_hot run correctly, each in a hand run of one case.
 
 **Regeneration time fitted from too narrow a spread.** The model bench first fitted the latch's regeneration time to the decision times of its own bisection trials. Those strobes sit at a few levels near each threshold, and the timing of DONE in the analog top scatters by 0.2 to 0.6 ns rms, so at tt the fit gave 0.225 ns with 0.176 ns of residual, and in the clean-clone sign-off at ff_hot it gave -0.058 ns, which the bench refused, leaving dnl and model_agreement without a value. The regeneration time now comes from eight single strobes of the comparator on kit capacitors at 0.03, 0.1, 0.3 and 1 mV of both signs, with steps of 0.1 ns or less through the strobe. Run alone on the model bench's own netlists, that deck gives 0.221 ns at tt (0.027 ns rms residual) and 0.95 ns at ss_cold (0.27 ns, the two signs regenerating unequally there). The trials still give each strobe's delay. `signoff sim signoff/seventh_rail.toml model --corner ff_hot` then read 0.098 ns (0.008 ns residual) and trip_model_error 0.379 mV.
+
+**Strobe B missing at ff_high_rc (open).** The trip bench at the crossing ff_high_rc (ff, 1.98 V, -40 C, high R and C), run as `signoff sim benches/crossings.toml trip --corner ff_high_rc --samples 0` on the commit that took the regeneration time from single strobes, had one trial in which DONE did not rise in both slots: code 32 with both rails at 1.08876 V, where WRITEB never rose (0.5 mV at most). The bisection of code 32 then ended 16.5 mV low on both channels, and the release search at code 32 left a hysteresis of 3.05 mV. The same bench at ss_cold, ff_hot_low_supply and ss_low_rc resolved all 18 trials (trip error at most 3 mV, hysteresis 18.55 to 19.55 mV), and phase_gen_check at ff_high_rc read 2.9 and 3.39 ns of non-overlap. The cause in the second slot has not been found yet, so the crossing stands open in `signoff/pending`. The sign-off corners are not affected by this run, but the crossing is in the specification's range.
+
+**CPU time under a full machine.** The CPU table of the README was read with eight runs at once. Seven copies of a 4.2-cycle deck of the whole macro run together with two other simulations took 98 to 129 s of CPU each, against 78 s for one copy alone, and `signoff sim signoff/seventh_rail.toml model --corner ff_hot -j 1` took 13 minutes with three or four other runs on the machine, against 1409 s in the clean-clone CI run. Part of the 603 CPU minutes is therefore contention, but even uncontended the two-channel sign-off needs roughly 300 CPU minutes, beyond the 150 that CI aims at and beyond 120 minutes on two cores. Removing trtol = 1 from the macro decks would save about 1.4 times on those decks (a 6.5-cycle function probe at tt took 127 s of analysis against 178 s), but trtol = 1 cured a real flag error, so it stays. The item stays open in `signoff/pending`.
