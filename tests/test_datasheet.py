@@ -126,6 +126,9 @@ def test_header_line_and_design(inputs):
     assert "| PGB | output | channel B's power-good |" in lines
     assert "while input_select and preamp are simulated from their netlists" in text
     assert "Hold EN and ENB low while VDD ramps" in text
+    assert "3.5 to 4.5 cycles by EN's phase" in text
+    assert "driven through at most 1 kohm with 20 pF to VSS at the pin" in text
+    assert "carry no junction areas and no internal wiring" in text
 
 
 def test_model_table_has_a_row_for_each_corner_and_channel(inputs):

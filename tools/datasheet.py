@@ -874,9 +874,15 @@ def write_document(path, context):
             "The results below are taken at these corners:", "",
             corner_table(context["corners"]), "",
             "## Port rules", "",
-            "Settle VREF before you raise EN, as the port table gives, because the first decisions after wake "
-            "use it. Hold EN and ENB low while VDD ramps, so that the controller starts from power-down. EN low "
-            "powers down both channels and clears both flags.",
+            "Drive VREF and settle it before you raise EN, as the port table gives, because the first decisions "
+            "after wake use it. Hold "
+            "EN and ENB low while VDD ramps, so that the controller starts from power-down. EN low powers down "
+            "both channels and clears both flags.",
+            "",
+            f"EN passes a two-flop synchroniser on rising CLK edges, and the flag takes {DECISIONS} decisions, so "
+            "PG is valid half a cycle after the fourth rising edge that follows EN: 3.5 to 4.5 cycles by EN's phase, "
+            "the most when EN rises just after a rising CLK edge. PGB counts the same way from the later of EN "
+            "and ENB. The wake rows below give the wake bench's phases.",
             "",
             "ENB can rise or fall at any time while EN is high, and PG is not disturbed. After ENB rises, channel "
             "B counts only decisions made after its two-flop synchroniser on CLK has passed ENB, so PGB needs "
@@ -888,7 +894,8 @@ def write_document(path, context):
             "",
             "## Electrical characteristics", "",
             f"The figures come from the {run} (configuration {report['name']}, verdict {report['verdict']}). "
-            "Where a bench runs both channels, its row gives the worse of the two. "
+            "Where a bench runs both channels, its row gives the worse of the two. Every figure holds with VREF "
+            "driven through at most 1 kohm with 20 pF to VSS at the pin, as every bench drives it. "
             f"{context['netlist_note']} A row whose bench has not run is shown as not met. Stretch rows gate "
             "nothing.",
             "",
@@ -1010,6 +1017,10 @@ def generate(signoff_folder, model_folder, out, root=ROOT, config_path=None, rea
     netlist_note = (f"Every bench that includes the core simulates its extracted layout, one instance for each "
                     f"channel, while {others} are simulated from their netlists, so the netlist column names the "
                     "core's." if config["core_drawn"] else "Every block is simulated from its schematic.")
+    netlist_note += (" The kit cells of the logic (the phase generator's, the StrongARM latch's and the "
+                     "controller's) are simulated from the kit's netlists, which carry no junction areas and no "
+                     "internal wiring, so drawn cells draw more supply current than the current rows give, most "
+                     "of all in power-down at tt.")
     context = {"report": report, "model": model, "rows": rows, "corners": config["corners"],
                "vref": vrefs.pop(), "period": period, "ports": ports,
                "figures": figures, "mismatch_tag": tags["trip"], "current_tag": tags["current"],

@@ -31,19 +31,21 @@ A real-number SystemVerilog model of the macro (`model/seventh_rail.sv`) carries
 
 The figures below come from the two sign-off runs that `.ci/run` made on a clean clone of commit 2a42df0, `signoff run signoff/seventh_rail.toml` and `signoff run signoff/core.toml`. In both, each core is its extracted layout and the other blocks are their schematics, with the controller as sky130_fd_sc_hd cells, so signoff marks the rows "on the schematic". Every bench that includes the analog top runs both channels, and each figure is the worse of the two. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run the model bench stopped at ss_cold and ff_hot on a bound of its own attenuation fit (a gain of 1.004 against at most 1), so dnl and model_agreement were judged at tt alone there. The bound is now 1.02, and that change has not yet been through a whole sign-off run.
 
+Every figure here holds with VREF driven as the port table gives, through at most 1 kohm with 20 pF to VSS at the pin, as every bench drives it.
+
 | Row | Limit | Result | Worst at | Bench |
 |---|---|---|---|---|
 | PG and PGB errors at settled rail levels (function, function_typical) | 0 | 0 at every corner | | function |
 | Cycles without exactly one conversion (conversion_errors) | 0 | 0 | | function |
 | Flag edges with a rail exactly at its threshold for six cycles (trip_toggles) | at most 1 | 1 | every corner | function |
 | PG, HYS, PGB or HYSB edges not within 100 ns of a rising TICK (pg_timing_function, pg_timing_wake) | 0 | 0 | | function, wake |
-| Average VDD current, both channels, 32.768 kHz (idd_avg) | at most 0.5 uA | 0.103 uA | tt | current |
+| Average VDD current, both channels, 32.768 kHz, the logic's kit cells without junction areas or wiring (idd_avg) | at most 0.5 uA | 0.103 uA | tt | current |
 | Average VREF current, reported apart (iref_avg) | | 80.7 nA | tt | current |
 | Average VIN current, reported apart (irail_avg) | | 40.0 nA | tt | current |
 | VDD current with ENB low, within 10% of the one-channel macro (idd_enb_low_tt, _ss_cold, _ff_hot, project rows) | 47.5, 40.7, 61.8 nA | 48.5, 41.2, 69.5 nA, missed, in `signoff/pending` | every corner | current |
-| Power-down VDD current, CLK running (idd_pd) | at most 20 nA | 3.16 nA | tt | powerdown |
+| Power-down VDD current, CLK running, the logic's kit cells without junction areas or wiring (idd_pd) | at most 20 nA | 3.16 nA | tt | powerdown |
 | Power-down VDD current, fast and hot (idd_pd_hot, stretch) | at most 100 nA | 15.4 nA | ff_hot | powerdown |
-| Cycles from EN, or the later of EN and ENB, rising to PG or PGB valid (wake_cycles, pgb_wake_cycles) | at most 8 | 3.78 | ss_cold | wake |
+| Cycles from EN, or the later of EN and ENB, rising to PG or PGB valid (wake_cycles, pgb_wake_cycles) | at most 8 | 3.5 to 4.5 cycles by EN's phase, the most when EN rises just after a rising CLK edge (3.78 at the wake bench's phases) | ss_cold | wake |
 | Highest PG or PGB while it must be low (pg_low, pgb_low) | at most 0.15 V | 0.0001 V | ss_cold | wake |
 | PG edges after PG is valid, about ENB edges (pg_untouched_by_enb, project row) | 0 | 0 | | wake |
 | Trip-point error at codes 0, 32 and 63 (trip_error) | at most 25 mV | 2.0 mV | ff_hot | trip |
@@ -63,6 +65,8 @@ The figures below come from the two sign-off runs that `.ci/run` made on a clean
 | Worst setup and hold slack, slow and fast corners, 5% derate (flow_setup, flow_hold) | at least 0 ns | 1.72 ns, 0.10 ns | | flow |
 | Violations after detailed routing (flow_routing) | 0 | 0 | | flow |
 | Average VDD, VREF, VIN and VINB current at every corner (stretch, no limit) | | 86.8 to 138.9 nA, 73.7 to 89.6 nA, 37.0 to 43.0 nA, 30.9 to 36.3 nA | | current |
+
+The kit cells of the logic (the phase generator's, the StrongARM latch's and the controller's) are simulated from the kit's netlists, which carry no junction areas and no internal wiring, so drawn cells draw more than the idd_avg and idd_pd rows give, most of all in power-down at tt.
 
 The seven planted faults are each caught in the same run: an unequal input pair in the preamp (decision_polarity), CODE3's and CODE4's banks exchanged in the bank table (dnl_mismatch), the preamp input reset switches wired to VSS instead of IRST (crosstalk, 88.8 mV at tt in a hand run), three controller mutations (the vote toggling after two disagreeing decisions, the count kept through power-down, channel B's decision counted in channel A's vote; logic_bench, 196, 16 and 526 failures in hand runs), and TOP routed over the rail bank's bus (core_trip_error_drawn).
 
@@ -111,7 +115,7 @@ The extracted netlist (`make pex`) holds 506 sky130_fd_pr__cap_mim_m3_1 instance
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
 | VIN | analog input | 0 to VDD, monitored 0.8 to 1.4 V | channel A's rail, driven through about 10 kohm |
 | VINB | analog input | 0 to VDD, monitored 0.8 to 1.4 V | channel B's rail, driven through about 10 kohm |
-| VREF | analog input | 0.6 V | reference, charged once per conversion; it must be settled within 1 mV before EN rises |
+| VREF | analog input | 0.6 V | reference, charged once per conversion: 0.6 V, driven through at most 1 kohm with 20 pF to VSS at the pin, as every bench drives it; it must be settled within 1 mV before EN rises |
 | CLK | input | 32.768 kHz | conversion clock |
 | EN | input | | high runs the monitor, low is power-down for both channels and resets the logic; EN must be low while VDD ramps |
 | ENB | input | | high runs channel B while EN is high; low holds channel B's core in its sample state, skips its strobe and holds PGB low |
