@@ -115,6 +115,15 @@ def test_two_channel_rows_land_in_their_cells(inputs):
             "| 43.5 nA (38.5 to 43.5) | ff_hot | none | reported, stretch | extracted core |") in rows
 
 
+def test_missed_row_is_not_met(inputs):
+    signoff, _, _ = inputs
+    edit(signoff / "spec" / "table.md", "| not met on the schematic |", "| missed on the schematic |")
+    text = run(inputs)
+    assert ("| Trip-point error at codes 0, 32 and 63, mismatch samples | tt, 3 mismatch samples "
+            "| 30.5 mV (0.500 to 30.5) | tt sample 2 | at most 25 mV | not met | extracted core |") in table_rows(text)
+    assert "- trip_error_mismatch: " in text
+
+
 def test_header_line_and_design(inputs):
     text = run(inputs)
     lines = text.splitlines()

@@ -472,14 +472,14 @@ def status(text, stretch):
     """Plain status from signoff's; a row that is not measured is not met."""
     if text.startswith("not measured"):
         plain = "not met (not measured)"
-    elif text.startswith("not met"):
+    elif text.startswith("not met") or text.startswith("missed"):
         plain = "not met"
     elif text.startswith("met"):
         plain = "met"
     elif text.startswith("measured"):
         plain = "reported"
     else:
-        raise DatasheetError(f"status {text!r} is not met, not met, measured or not measured")
+        raise DatasheetError(f"status {text!r} is not met, not met, missed, measured or not measured")
     return f"{plain}, stretch" if stretch else plain
 
 
