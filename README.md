@@ -45,7 +45,7 @@ Every figure here holds with VREF driven as the port table gives, through at mos
 | VDD current with ENB low, within 10% of the one-channel macro (idd_enb_low_tt, _ss_cold, _ff_hot, project rows) | 47.5, 40.7, 61.8 nA | 48.5, 41.2, 69.5 nA, missed, in `signoff/pending` | every corner | current |
 | Power-down VDD current, CLK running, the logic's kit cells without junction areas or wiring (idd_pd) | at most 20 nA | 3.16 nA | tt | powerdown |
 | Power-down VDD current, fast and hot (idd_pd_hot, stretch) | at most 100 nA | 15.4 nA | ff_hot | powerdown |
-| Cycles from EN, or the later of EN and ENB, rising to PG or PGB valid (wake_cycles, pgb_wake_cycles) | at most 8 | 3.5 to 4.5 cycles by EN's phase, the most when EN rises just after a rising CLK edge (3.78 at the wake bench's phases) | ss_cold | wake |
+| Cycles from EN, or the later of EN and ENB, rising to PG or PGB valid (wake_cycles, pgb_wake_cycles) | at most 8 | 3.5 to 4.5 cycles by EN's phase, the most when EN rises just after a rising CLK edge (4.03 at the wake bench's phases, with EN at a falling CLK edge, in the clean-clone sign-off run of commit 507ebf4) | ss_cold | wake |
 | Highest PG or PGB while it must be low (pg_low, pgb_low) | at most 0.15 V | 0.0001 V | ss_cold | wake |
 | PG edges after PG is valid, about ENB edges (pg_untouched_by_enb, project row) | 0 | 0 | | wake |
 | Trip-point error at codes 0, 32 and 63 (trip_error) | at most 25 mV | 2.0 mV | ff_hot | trip |
