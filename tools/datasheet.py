@@ -875,9 +875,8 @@ def write_document(path, context):
             corner_table(context["corners"]), "",
             "## Port rules", "",
             "Drive VREF and settle it before you raise EN, as the port table gives, because the first decisions "
-            "after wake use it. Hold "
-            "EN and ENB low while VDD ramps, so that the controller starts from power-down. EN low powers down "
-            "both channels and clears both flags.",
+            "after wake use it. Hold EN and ENB low while VDD ramps, so that the controller starts from "
+            "power-down. EN low powers down both channels and clears both flags.",
             "",
             f"EN passes a two-flop synchroniser on rising CLK edges, and the flag takes {DECISIONS} decisions, so "
             "PG is valid half a cycle after the fourth rising edge that follows EN: 3.5 to 4.5 cycles by EN's phase, "
@@ -895,7 +894,7 @@ def write_document(path, context):
             "## Electrical characteristics", "",
             f"The figures come from the {run} (configuration {report['name']}, verdict {report['verdict']}). "
             "Where a bench runs both channels, its row gives the worse of the two. Every figure holds with VREF "
-            "driven through at most 1 kohm with 20 pF to VSS at the pin, as every bench drives it. "
+            "driven as the port table gives. "
             f"{context['netlist_note']} A row whose bench has not run is shown as not met. Stretch rows gate "
             "nothing.",
             "",

@@ -54,7 +54,7 @@ CODE and CODEB may change at any time. A change during a strobe can upset one de
 
 ## Electrical characteristics
 
-The figures come from the sign-off run of 2026-12-23 10:54 UTC (configuration seventh_rail, verdict OPEN). Where a bench runs both channels, its row gives the worse of the two. Every figure holds with VREF driven through at most 1 kohm with 20 pF to VSS at the pin, as every bench drives it. Every bench that includes the core simulates its extracted layout, one instance for each channel, while input_select, preamp, strongarm, phase_gen and controller are simulated from their netlists, so the netlist column names the core's. The kit cells of the logic (the phase generator's, the StrongARM latch's and the controller's) are simulated from the kit's netlists, which carry no junction areas and no internal wiring, so drawn cells draw more supply current than the current rows give, most of all in power-down at tt. A row whose bench has not run is shown as not met. Stretch rows gate nothing.
+The figures come from the sign-off run of 2026-12-23 10:54 UTC (configuration seventh_rail, verdict OPEN). Where a bench runs both channels, its row gives the worse of the two. Every figure holds with VREF driven as the port table gives. Every bench that includes the core simulates its extracted layout, one instance for each channel, while input_select, preamp, strongarm, phase_gen and controller are simulated from their netlists, so the netlist column names the core's. The kit cells of the logic (the phase generator's, the StrongARM latch's and the controller's) are simulated from the kit's netlists, which carry no junction areas and no internal wiring, so drawn cells draw more supply current than the current rows give, most of all in power-down at tt. A row whose bench has not run is shown as not met. Stretch rows gate nothing.
 
 | Parameter | Conditions | Result | Worst at | Limit | Status | Netlist |
 |---|---|---|---|---|---|---|
