@@ -183,7 +183,7 @@ The signed-off one-channel macro was read again by two reviewers, one on the mod
      - The CPU budget of the two-channel benches was not supported.
      - minor
      - Multi-copy decks are split into one copy a deck (the wake bench runs its four cases one after another on one macro). Each analog-top trial stops at TICK and starts its transfer with RUN, the trip bench searches all but one threshold near a predicted point, and every deck runs with ngspice's device bypass.
-     - CPU table in the README: 603 CPU minutes for the rows of the macro. The whole CI run is not within 150 CPU minutes, and the item stands in ``signoff/pending``.
+     - CPU table in the README: 492 CPU minutes for the rows of the macro. The whole CI run is not within 150 CPU minutes, and the item stands in ``signoff/pending``.
    * - R33
      - VREF through 10 kohm with no pin capacitor is dragged below VSS by both cores at each transfer.
      - minor

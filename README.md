@@ -204,22 +204,22 @@ The netlist writer (tools/netlist_to_spice.py) stands in for yosys's write_spice
 
 ## CPU time
 
-The table gives the time of each run of `signoff run signoff/seventh_rail.toml` in the clean-clone CI run of commit 2a42df0 on 8 cores (`python3 tools/cpu_table.py build/signoff/seventh_rail`). Every run uses one thread, except the flow, which runs OpenROAD on two. The run took 4589 s for its rows and 831 s for its six faults, and the whole of `.ci/run` about 95 minutes. That is far beyond the 30 minutes on 8 cores and 150 CPU minutes that CI aims at: a conversion of the two-channel analog top costs about 3.7 times the one-channel one, and a cycle of the whole macro more (`doc/failures.md`). On a machine of 2 cores the same run would not end within CI's 120 minutes. It is listed in `signoff/pending`.
+The table gives the time of each run of `signoff run signoff/seventh_rail.toml` in the clean-clone CI run of commit b50362a on 8 cores, with nothing else running on the machine (`python3 tools/cpu_table.py build/signoff/seventh_rail`). Every run uses one thread, except the flow, which runs OpenROAD on two. The run took 3848 s for its rows and 1022 s for its six faults, and the whole of `.ci/run` 85.5 minutes and 525 CPU minutes. That is far beyond the 30 minutes on 8 cores and 150 CPU minutes that CI aims at: a conversion of the two-channel analog top costs about 3.7 times the one-channel one, and a cycle of the whole macro more (`doc/failures.md`). On a machine of 2 cores the same run would not end within CI's 120 minutes. It is listed in `signoff/pending`.
 
 | Bench | Runs | Seconds a run | Total minutes |
 |---|---|---|---|
-| comparator | 3 | 10 to 16 | 0.6 |
-| crosstalk | 3 | 466 to 560 | 26.2 |
-| current | 3 | 1202 to 1312 | 62.9 |
-| decision | 1 | 583 | 9.7 |
-| flow | 1 | 160 | 2.7 |
-| function | 3 | 2878 to 3099 | 148.9 |
-| logic | 1 | 0.5 | 0.0 |
-| model | 3 | 1409 to 1410 | 70.5 |
-| noise | 3 | 44 to 71 | 2.9 |
-| offset | 30 | 10 to 39 | 9.7 |
-| powerdown | 2 | 129 to 166 | 4.9 |
-| trip | 13 | 469 to 770 | 126.2 |
-| wake | 3 | 2104 to 2468 | 116.8 |
-| weights | 10 | 113 to 144 | 21.5 |
-| all | 79 | | 603.5 |
+| comparator | 3 | 7 to 8 | 0.4 |
+| crosstalk | 3 | 365 to 412 | 19.2 |
+| current | 3 | 1090 to 1236 | 59.0 |
+| decision | 1 | 334 | 5.6 |
+| flow | 1 | 92 | 1.5 |
+| function | 3 | 2389 to 2520 | 122.5 |
+| logic | 1 | 0 | 0.0 |
+| model | 3 | 1175 to 1220 | 59.8 |
+| noise | 3 | 26 to 29 | 1.4 |
+| offset | 30 | 9 to 17 | 6.1 |
+| powerdown | 2 | 143 to 183 | 5.4 |
+| trip | 13 | 317 to 673 | 91.3 |
+| wake | 3 | 1877 to 2138 | 100.5 |
+| weights | 10 | 97 to 134 | 19.8 |
+| all | 79 | | 492.3 |
